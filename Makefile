@@ -17,7 +17,12 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 build/xschem/sontank.spice: $(filter-out build/xschem/sontank.spice,$(NETLISTS)) $(wildcard xschem/*.sym)
 
 trim: netlists
-	signoff sim signoff/sontank.toml trim --corner tt
+	signoff sim signoff/sontank.toml trim --corner tt --samples 0 --out build/make
+
+# The project's own tests: de-embedding, the measurements, the trim procedure
+# and peak finder on synthetic laws (tests/cases).
+test: netlists
+	python3 -m pytest -q tests
 
 clean:
 	rm -rf build

@@ -29,8 +29,13 @@ is an active circuit: where its Re Z goes negative Q is negative, and Qmax is
 the largest signed Q (sontank.oneport.qmax). The figures follow "RF PAD
 De-Embedding in CMOS Active Cascode Inductor Design", section 4, Table 1.
 
-Any missing or garbled file or figure that cannot be made exits non-zero
-with a message, and then no figure is printed.
+The test structure's port is its tank pin, behind Cc: it is inductive only in
+a narrow band below its self-resonance, and as probed the pad's C1 can hide
+that band entirely (seen at ss_hot and ss_cold: Im Z < 0 at every point).
+Then the three as-probed figures ai_*_pad do not exist: a line says why and
+they are left out; every other figure is printed. Any other figure that
+cannot be made, and any missing or garbled file, exits non-zero with a
+message, and then no figure is printed.
 """
 
 import math
@@ -99,16 +104,24 @@ def figures(nets):
     }
     ai_fig = {}
     for label, net in ai.items():
-        srf, q, l_nh, line = ai_figures(label, net)
+        try:
+            srf, q, l_nh, line = ai_figures(label, net)
+        except FigureError as exc:
+            if label != "pad":
+                raise
+            info.append(f"pads_post: AI pad: no self-resonance figures as probed ({exc}); "
+                        "ai_srf_pad_mhz, ai_qmax_pad and ai_lmax_pad_nh left out")
+            continue
         ai_fig[label] = (srf, q, l_nh)
         info.append(line)
 
     out["f0_deemb_err_pct"] = abs(ai_fig["deemb"][0] - ai_fig["intr"][0]) / ai_fig["intr"][0] * 100
-    for label in ("pad", "deemb", "intr"):
+    shown = [label for label in ("pad", "deemb", "intr") if label in ai_fig]
+    for label in shown:
         out[f"ai_srf_{label}_mhz"] = ai_fig[label][0]
-    for label in ("pad", "deemb", "intr"):
+    for label in shown:
         out[f"ai_qmax_{label}"] = ai_fig[label][1]
-    for label in ("pad", "deemb", "intr"):
+    for label in shown:
         out[f"ai_lmax_{label}_nh"] = ai_fig[label][2]
     out["ai_srf_os_mhz"] = ai_fig["os"][0]
     out["ai_qmax_os"] = ai_fig["os"][1]

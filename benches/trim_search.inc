@@ -36,6 +36,7 @@ while $trim_done = 0
   set rs_c = $ts_c
 .include benches/resonance.inc
   if $rs_ok = 0
+    echo "trim_search: error: no resonance at code $ts_c"
     set trim_fail = 1
     set trim_done = 1
     break
@@ -97,7 +98,12 @@ while $trim_done = 0
   end
   let ts_next = $ts_best_c + $ts_dir
   if ts_next > 63 or ts_next < 0
-    echo "trim_search: end-of-range miss: code $ts_best_c leaves $ts_best_f Hz and the range ends there"
+* a miss only where 915 MHz lies beyond the end: the best code is still on
+* the side that the step was heading away from
+    let ts_side = ($ts_best_f - $ts_target) * $ts_dir
+    if ts_side < 0
+      echo "trim_search: end-of-range miss: code $ts_best_c leaves $ts_best_f Hz and the range ends there"
+    end
     set trim_done = 1
     break
   end

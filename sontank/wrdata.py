@@ -1,30 +1,36 @@
 """ngspice `wrdata` S11 files to Touchstone .s1p.
 
-The pads bench runs an `sp` analysis with two ports (port 1 the probe, port 2
-a dummy node) and, with `set wr_singlescale` and `set wr_vecnames`, writes
-`wrdata FILE S_1_1`. ngspice-45 writes a header line " frequency S_1_1 S_1_1"
-and then one row a frequency point: frequency in Hz, Re S11, Im S11, with
-the port reference of the deck (50 ohm here). This was checked on a series
-R-L deck through the pad: the rows agreed with the analytic S11 to 1e-9.
+The pads bench runs one `sp` analysis with one port for each structure
+(port k at that structure's probe; the structures share no node but ground and
+ideal sources, so each S_k_k is that structure's own one-port S11) and, with
+`set wr_singlescale` and `set wr_vecnames`, writes `wrdata FILE S_k_k`.
+ngspice-45 writes a header line " frequency S_k_k S_k_k" (the complex vector's
+name twice) and then one row a frequency point: frequency in Hz, Re S, Im S,
+with the port reference of the deck (50 ohm here). This was checked on a
+series R-L deck through the pad: the rows agreed with the analytic S11 to
+1e-9.
 """
 
 import math
 import os
+import re
 
 import numpy as np
 import skrf
 
 from sontank.errors import InputError
 
-WRDATA_HEADER = ["frequency", "S_1_1", "S_1_1"]
+# a reflection: S_k_k, the same port twice (an off-diagonal S_j_k is refused)
+REFLECTION = re.compile(r"S_([1-9][0-9]*)_\1")
 MIN_POINTS = 3
 
 
 def read_wrdata_s11(path):
-    """Read an ngspice wrdata S_1_1 file; return (f in Hz, complex S11).
+    """Read an ngspice wrdata S_k_k file; return (f in Hz, complex S11).
 
-    Strict: the header must be exactly the three names above, every row
-    exactly three finite numbers, the frequency strictly increasing, and at
+    Strict: the header must be exactly "frequency S_k_k S_k_k" (one
+    reflection of any port k, named twice), every row exactly three finite
+    numbers, the frequency strictly increasing, and at
     least MIN_POINTS rows. Anything else raises InputError naming the file
     and line.
     """
@@ -32,9 +38,11 @@ def read_wrdata_s11(path):
         raise InputError(f"{path}: missing file")
     with open(path, encoding="ascii", errors="replace") as fh:
         lines = fh.read().splitlines()
-    if not lines or lines[0].split() != WRDATA_HEADER:
+    names = lines[0].split() if lines else []
+    if (len(names) != 3 or names[0] != "frequency" or names[1] != names[2]
+            or not REFLECTION.fullmatch(names[1])):
         got = lines[0].strip() if lines else "(empty file)"
-        raise InputError(f"{path}: header is '{got}', expected '{' '.join(WRDATA_HEADER)}'")
+        raise InputError(f"{path}: header is '{got}', expected 'frequency S_k_k S_k_k'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()

@@ -139,7 +139,14 @@ def test_bad_wrdata_raises(tmp_path):
     good = " frequency       S_1_1           S_1_1\n" + "".join(
         f" {f:.8e}  {0.1:.8e}  {0.2:.8e}\n" for f in (1e8, 2e8, 3e8))
     assert len(read_wrdata_s11(_write(tmp_path / "good.txt", good))[0]) == 3
+    port5 = good.replace("S_1_1", "S_5_5")                    # another port's reflection
+    f, s11 = read_wrdata_s11(_write(tmp_path / "port5.txt", port5))
+    assert np.allclose(f, [1e8, 2e8, 3e8]) and np.allclose(s11, 0.1 + 0.2j)
     for text in (good.replace("S_1_1", "S_2_1", 1),          # wrong vector
+                 good.replace("S_1_1", "S_2_1"),             # a transmission, named twice
+                 good.replace("S_1_1", "S_5_5", 1),          # two different ports
+                 good.replace("S_1_1", "S_0_0"),             # no port 0
+                 good.replace("frequency", "time", 1),       # not a frequency scale
                  good.replace("2.00000000e-01\n", "x\n", 1),  # non-numeric
                  good[:-20],                                  # truncated row
                  good.replace("1.00000000e-01", "nan", 1),    # NaN
@@ -214,13 +221,14 @@ def _write_wrdata(path, f, z):
     _write(path, " frequency       S_1_1           S_1_1          \n" + rows)
 
 
-def _bench_files(folder):
-    """The eight files of the pads deck, from analytic structures."""
+def _bench_files(folder, ai=None):
+    """The eight files of the pads deck, from analytic structures; ai is the
+    AI test structure's impedance on sweep() (default: tank())."""
     freq = sweep()
     w = 2 * np.pi * freq.f
     amp = 60 / (1 + 1j * w * 60 * 0.4e-12)  # 60 ohm || 0.4 pF
     op, sh = dummies(freq)
-    for structure, z in (("amp", amp), ("ai", tank(freq.f))):
+    for structure, z in (("amp", amp), ("ai", tank(freq.f) if ai is None else ai)):
         intr = impedance_network(freq.f, z, structure)
         for part, net in (("dut", embed(intr)), ("open", op), ("short", sh), ("intr", intr)):
             _write_wrdata(os.path.join(folder, f"{structure}_{part}.txt"), freq.f, net.z[:, 0, 0])
@@ -264,6 +272,37 @@ def test_pads_post_end_to_end(tmp_path):
     assert fig["ai_qmax_os"] > 1.02 * fig["ai_qmax_intr"]
     assert fig["ai_srf_os_mhz"] == pytest.approx(srf_mhz, rel=0.02)
     assert os.path.isfile(tmp_path / "ai_dut.s1p")
+
+
+def _figures(stdout):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in stdout.splitlines() if " = " in line)}
+
+
+def test_pads_post_leaves_out_pad_figures_when_the_pad_hides_the_srf(tmp_path):
+    # a lossier tank behind a 0.3 pF coupling cap, as the AI is behind Cc:
+    # SRF 1567 MHz with no pad, and through the pad Im Z < 0 at every point
+    w = 2 * np.pi * sweep().f
+    ai = tank(sweep().f, r=20) + 1 / (1j * w * 0.3e-12)
+    with pytest.raises(FigureError):
+        oneport.srf(sweep().f, embed(impedance_network(sweep().f, ai, "ai")).z[:, 0, 0])
+    _bench_files(tmp_path, ai)
+    run = _run_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    fig = _figures(run.stdout)
+    assert "left out" in run.stdout
+    assert not any(name.endswith(("_pad", "_pad_mhz", "_pad_nh")) for name in fig)
+    assert fig["ai_srf_intr_mhz"] == pytest.approx(1567.2, rel=1e-3)
+    assert fig["f0_deemb_err_pct"] < 0.01
+    assert {"s11_db", "ai_qmax_deemb", "ai_lmax_intr_nh", "ai_srf_os_mhz"} <= set(fig)
+
+
+def test_pads_post_fails_when_the_intrinsic_ai_has_no_srf(tmp_path):
+    w = 2 * np.pi * sweep().f
+    _bench_files(tmp_path, 5 + 1j * w * 10e-9)  # a plain inductor: no SRF anywhere
+    run = _run_post(tmp_path)
+    assert run.returncode != 0 and "no self-resonance" in run.stderr
+    assert " = " not in run.stdout
 
 
 def test_pads_post_fails_on_missing_or_garbled_file(tmp_path):

@@ -117,14 +117,14 @@ C {devices/lab_pin.sym} 1120 350 2 0 {name=l50 sig_type=std_logic lab=lx}
 C {devices/lab_pin.sym} 1080 320 0 0 {name=l51 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1120 320 2 0 {name=l52 sig_type=std_logic lab=lx}
 T {M2 follower: body on lx (isolated p-well) so Vgs2 stays low and X has room; gm2 ~1 mS at 54 uA} 1260 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 480 0 0 {name=CT model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 480 0 0 {name=CT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 450 2 0 {name=l53 sig_type=std_logic lab=lx}
 C {devices/lab_pin.sym} 1100 510 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {C_T: with Cgs1 and the coupled tank side sets f0 = 915 MHz near code 32} 1260 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 640 0 0 {name=CC model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {C_T 17x17 (~0.6 pF): with Cgs1 and the coupled tank side puts 915 MHz at code 26 at tt (trim bench), codes to spare both ways} 1260 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 640 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 610 2 0 {name=l55 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 1100 670 2 0 {name=l56 sig_type=std_logic lab=lx}
-T {Cc: carries the CG current to lx and steps R_D up by the Cc : C_T split (loaded Q, case n^2)} 1260 620 0 0 0.2 0.2 {}
+T {Cc 12x12 (~0.3 pF): carries the CG current to lx; the n = Cc/(Cc + C_lx) split steps R_D up by 1/n^2 so BW ~109 MHz at tt, at a 1/n^2 cost in noise at lx} 1260 620 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1100 800 0 0 {name=CWX m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1100 770 2 0 {name=l57 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1100 830 2 0 {name=l58 sig_type=std_logic lab=vss}

@@ -1,0 +1,190 @@
+Sontank pads: S11 of the amplifier input and of an active-inductor test structure through the GSG pad, with dummies
+* The procedure (trim_search.inc) trims the amplifier fixture (amp_fixture.inc,
+* ideal supply) and the deck is reset at the code it picks. One `sp` analysis
+* then measures every structure below, each on its own 50 ohm port (port k at
+* its probe). They share no node but ground and ideal sources, so S_k_k is
+* each structure's one-port S11; each is written with wrdata to NAME.txt in
+* the run's folder for benches/pads_post.py (de-embedding, AI figures):
+*   port 1 amp_dut    rf_in through the pad, packaged (below)
+*   port 2 amp_open   the pad, DUT node open; also written as ai_open
+*   port 3 amp_short  the pad, DUT node to ground; also written as ai_short
+*   port 4 amp_intr   rf_in with no pad, packaged
+*   port 5 ai_dut     the AI test structure's tank pin through the pad
+*   port 6 ai_intr    the AI test structure's tank pin with no pad
+*   port 7 (no file)  rf_in with no pad, ideal supply: the reference of
+*                     supply_delta_db
+* The two structures sit behind one pad model, so one open and one short
+* dummy serve both (ngspice-45's sp took 7 times as long with 9 ports as
+* with 8 on this netlist).
+* Packaged (DR-4, DR-5): vdd through a 1.4 nH bond wire with a 1.3 pF pad
+* (no series resistance), each trim pin through a bond wire and a bias pad
+* (1.3 pF at the pad, 2.1 kohm to the pin). supply_delta_db is the larger of
+* the change of |v(rf_out)/v(rf_in)| at 915 MHz and the change of the worst
+* S11 over 863-928 MHz, in dB, packaged (port 4) against ideal supply (port 7).
+* A short transient gives each of those two amplifiers' supply current (DR-4).
+* Samples: each amplifier here is its own instance and so its own mismatch
+* draw; the code is the fixture's.
+.include build/xschem/sontank.spice
+.include benches/amp_fixture.inc
+Vrf src 0 dc 0 ac 1
+
+* GSG pad (architecture.md): probe - C1 to ground, probe - R - DUT node, DUT node - C2
+.subckt gsg_pad probe dut
+C1 probe 0 0.53p
+R1 probe dut 4
+C2 dut 0 0.1p
+.ends
+
+* bias pad of a trim pin: bond wire, 1.3 pF at the pad, 2.1 kohm from pad to pin
+.subckt bias_pad src pin
+Lbw src pad 1.4n
+Cpad pad 0 1.3p
+Rpad pad pin 2.1k
+.ends
+
+* the amplifier packaged: vsrc is the bench supply, lo the LO level of the
+* mixer load (a bench part, on the bench supply), t0..t5 the trim sources
+.subckt amp_pkg vsrc lo rf_in rf_out t0 t1 t2 t3 t4 t5
+Lvdd vsrc vdd 1.4n
+Cvdd vdd 0 1.3p
+xp0 t0 trim0 bias_pad
+xp1 t1 trim1 bias_pad
+xp2 t2 trim2 bias_pad
+xp3 t3 trim3 bias_pad
+xp4 t4 trim4 bias_pad
+xp5 t5 trim5 bias_pad
+xamp vdd 0 rf_in rf_out trim0 trim1 trim2 trim3 trim4 trim5 sontank
+xload rf_out lo 0 0 mixer_load
+.ends
+
+* Active-inductor test structure: active_inductor alone, its one port the
+* tank pin, biased as in the product by the bias and trim_dac blocks, so its
+* current is the trimmed amplifier's AI current at every corner (an ideal
+* current source would not follow the beta multiplier's corner). The unused
+* bias outputs ib_cg and ib_buf sit at vdd (their mirrors carry nothing).
+* vdd is ideal: the structure has none of the top cell's decoupling, and the
+* figure it serves compares it with its own no-pad copy. The trim pins are
+* gates, held by the trim sources. No wire loads of the top cell here.
+.subckt ai_test vdd tank t0 t1 t2 t3 t4 t5
+xb vdd 0 vdd ib_dac vdd bias
+xd vdd 0 ib_dac t0 t1 t2 t3 t4 t5 idac trim_dac
+xa vdd 0 tank lx idac active_inductor
+.ends
+
+* The ports in front of an amplifier's rf_in go through the VNA bias tee's DC
+* block (calibrated out at the probe: 1 mF, under 2e-7 ohm in the band; 1 F
+* loses precision in the sp solve) so the 50 ohm port does not load rf_in's
+* 0.3 V bias. The dummies carry no DC and need none (an open behind a DC
+* block would float); the AI's tank pin carries no DC (Cc), so its ports are
+* DC-coupled and hold it at 0 V.
+Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Cdc1 p1 q1 1m
+xg1 q1 d1 gsg_pad
+xpa vdd vdd d1 out_pa t0s t1s t2s t3s t4s t5s amp_pkg
+
+Vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
+xg2 p2 d2 gsg_pad
+
+Vp3 p3 0 dc 0 ac 1 portnum 3 z0 50
+xg3 p3 0 gsg_pad
+
+Vp4 p4 0 dc 0 ac 1 portnum 4 z0 50
+Cdc4 p4 in_pk 1m
+Vspk vspk 0 {vdd}
+xin vspk vdd in_pk out_pk t0s t1s t2s t3s t4s t5s amp_pkg
+
+Vp5 p5 0 dc 0 ac 1 portnum 5 z0 50
+xg5 p5 d5 gsg_pad
+xaip vdd d5 t0s t1s t2s t3s t4s t5s ai_test
+
+Vp6 p6 0 dc 0 ac 1 portnum 6 z0 50
+xaii vdd p6 t0s t1s t2s t3s t4s t5s ai_test
+
+* ideal supply: vdd straight from its own source, trim pins from the trim sources
+Vp7 p7 0 dc 0 ac 1 portnum 7 z0 50
+Cdc7 p7 in_id 1m
+Vsid vsid 0 {vdd}
+xid vsid 0 in_id out_id t0s t1s t2s t3s t4s t5s sontank
+xlid out_id vdd 0 0 mixer_load
+
+.control
+set num_threads=1
+save rf_in rf_out vdd
+set trim_b = 40
+.include benches/trim_search.inc
+if $trim_ok = 0
+  echo "pads: the trim procedure failed: no S-parameter files, no figures"
+else
+* every structure at the procedure's code: the trim sources from .param code
+  alterparam code = $trim_code
+  reset
+* save everything: the sp analysis keeps its S vectors only then
+  delete all
+  sp lin 1401 0.4e9 1.8e9
+  set wr_singlescale
+  set wr_vecnames
+  wrdata amp_dut.txt S_1_1
+  wrdata amp_open.txt S_2_2
+  wrdata amp_short.txt S_3_3
+  wrdata amp_intr.txt S_4_4
+  wrdata ai_dut.txt S_5_5
+  wrdata ai_open.txt S_2_2
+  wrdata ai_short.txt S_3_3
+  wrdata ai_intr.txt S_6_6
+  echo "pads: wrote the eight S11 files at code $trim_code (1 MHz steps, 0.4-1.8 GHz)"
+* S11 over 863-928 MHz (grid points 863, 864 ... 928 MHz). Its change is
+* taken on the band's worst S11, the specification's figure: point by point,
+* the dB change is magnified wherever the match dips deep (a -25 dB dip moved
+* by 1 MHz reads as 1 dB), so that one is printed for information only.
+  let fsp = real(frequency)
+  let inband = (fsp gt 862.5e6) * (fsp lt 928.5e6)
+  let s11_pk = db(S_4_4)
+  let s11_id = db(S_7_7)
+  let s11w_pk = vecmax(s11_pk * inband - 1000 * (1 - inband))
+  let s11w_id = vecmax(s11_id * inband - 1000 * (1 - inband))
+  let ds11w = abs(s11w_pk - s11w_id)
+  let ds11 = abs(s11_pk - s11_id) * inband
+  let ds11pt = vecmax(ds11)
+  let ds11f = vecmax(fsp * (ds11 ge ds11pt)) / 1e6
+  echo "pads: worst S11 863-928 MHz at rf_in, no pad: packaged $&s11w_pk dB, ideal supply $&s11w_id dB; change $&ds11w dB"
+  echo "pads: largest change of S11 at one frequency in the band: $&ds11pt dB at $&ds11f MHz"
+* the sp plot's vectors are not seen from the next analysis' plot
+  set sd_s11 = "$&ds11w"
+* gain at 915 MHz (point 5 of 910-920 MHz in 1 MHz steps)
+  save in_pk out_pk in_id out_id
+  ac lin 11 910e6 920e6
+  let fac = real(frequency)
+  if abs(fac[5] - 915e6) > 1
+    echo "pads: error: the gain sweep has no 915 MHz point, no supply_delta_db"
+  else
+    let g_pk = db(v(out_pk) / v(in_pk))
+    let g_id = db(v(out_id) / v(in_id))
+    let g915_pk = g_pk[5]
+    let g915_id = g_id[5]
+    let dg915 = abs(g915_pk - g915_id)
+    echo "pads: gain at 915 MHz: packaged $&g915_pk dB, ideal supply $&g915_id dB; change $&dg915 dB"
+    let supply_delta_db = $sd_s11
+    if dg915 > supply_delta_db
+      let supply_delta_db = dg915
+    end
+    print supply_delta_db
+  end
+* supply current of the two (DR-4), from a transient, mean over 100-200 ns
+  save vspk#branch vsid#branch
+  option noinit
+  tran 0.1n 200n
+  let tend = time[length(time) - 1]
+  if tend < 1.999e-7
+    echo "pads: the transient stopped at $&tend s: no supply currents"
+  else
+* on a uniform 0.1 ns grid, so that the mean of the points is the time mean
+    linearize vspk#branch vsid#branch
+    let ion = (time ge 100e-9)
+    let i_pk = -1e3 * mean(vspk#branch * ion) / mean(ion)
+    let i_id = -1e3 * mean(vsid#branch * ion) / mean(ion)
+    let di_pct = 100 * (i_pk - i_id) / i_id
+    echo "pads: supply current: packaged $&i_pk mA, ideal supply $&i_id mA; difference $&di_pct %"
+  end
+end
+.endc
+.end

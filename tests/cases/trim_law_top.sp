@@ -1,0 +1,22 @@
+Synthetic resonator f0(code) = 2.092e8 (5 + code)^0.35 Hz under the trim procedure: the fit's base of 40 against a true base of 5: the steps go up to code 63, where the resonance passes 915 MHz
+* The known answer for benches/trim_search.inc. Prints code and f0_hz when the
+* procedure succeeds, and trim_ok either way.
+.param law_a = 2.092e8
+.param law_b = 5
+.param law_p = 0.35
+.include trim_resonator.sp
+.control
+set num_threads=1
+save rf_in rf_out vdd
+set trim_b = 40
+.include benches/trim_search.inc
+echo "trim_law: trim_ok $trim_ok"
+if $trim_ok = 1
+  let code = $trim_code
+  let f0_hz = $trim_f0
+  print code f0_hz
+else
+  echo "trim_law: the procedure failed: no code, no f0"
+end
+.endc
+.end

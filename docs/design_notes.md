@@ -1,0 +1,174 @@
+# Design notes
+
+Each design failure met while building Sontank: what failed, its cause, its
+fix. Figures are from the schematic (xschem netlists, ngspice 45, sky130A
+combined models) unless a line says otherwise; the run is named beside each.
+
+## First circuit
+
+**Common gate dead at the first operating point.** The CG device carried a
+few microamps and the input was not matched. Cause: the gate replica (MR, a
+1/40 copy of MCG) was biased from its own resistor, not from ib_cg, so the
+CG gate sat near its source voltage. Fix: MR's drain and gate on ib_cg, so
+the mirror sets MCG's current as 40 x ib_cg through R_B (cg_input.sch).
+
+**Replica resistor scaled wrongly.** With a 50 kohm replica of R_B the CG
+current came out at a third of its plan. Cause: the replica resistor must be
+R_B times the mirror ratio (400 ohm x 40 = 16 kohm) so that both sources sit
+at the same voltage. Fix: RBR res_high_po 0.35 x 15.1 um, about 16 kohm.
+
+**J1 in triode, no room for the cascode.** With J1 a pfet_01v8 of short L,
+node X rose until J1 left saturation and the inductor's loss conductance
+G_X tripled. Causes: pfet_01v8's threshold near 1 V at these lengths, and a
+short-L J1 with large gds. Fix: pfet_01v8_lvt for J1 and its mirror (L = 2 um
+for gds about 50 uS at Vsd 0.6 V), M3 nfet_01v8 at L = 0.5 um, and M2 with
+its body on lx so that X = Vgs1 + Vgs2 stays under about 1.2 V at tt.
+
+**G_X from short-channel cascodes.** With M3 at L = 0.15 um, X's output
+conductance set a Q_s near 4. Cause: gds of a minimum-length cascode.
+Fix: L = 0.5 um on M3 (its gm3 against node a's capacitance also sets the
+excess phase that lifts the inductor's Q; see below).
+
+**Q strongly code- and corner-dependent.** The inductor's Q is lifted by the
+excess phase at node a (gm3 against C_a), so the loaded Q moves with the
+code. This is the design's main sensitivity; the bandwidth row is judged at
+the trimmed code of each corner.
+
+**Bandwidth 202 MHz against 150 at tt.** With Cc 17 x 17 um and C_T 14 x
+14 um the trimmed bandwidth was 201.7 MHz (trim bench, tt). Cause: R_D
+(1 kohm) loads lx through Cc as n^2 / R_D with n = Cc / (Cc + C_lx); a
+large Cc passes nearly all of R_D's loss to the tank. Fix: Cc 12 x 12 um
+(about 0.29 pF) and C_T 17 x 17 um (about 0.58 pF), chosen on a grid of
+both at tt: 108.8 MHz, 18.8 dB at 915 MHz, code 26 (`signoff sim
+signoff/sontank.toml trim --corner tt --samples 0`, schematic). The cost is
+noise: current noise injected at lx counts 1/n^2 against the CG's signal
+current (docs/review.md, second review case 2). At ss_hot and ss_cold the
+bandwidth is still 188 and 174 MHz (same bench at those corners, schematic):
+open, listed in signoff/pending.
+
+**The trim bench took 4 minutes a corner.** Cause: every code re-parsed the
+netlist through alterparam and reset, and the peak search ran a fine sweep
+over the whole window. Fix: the procedure alters the trim sources' dc values
+(no reset), and resonance.inc finds the peak on a 141-point sweep, then 25
+points around it with a parabola: 9 s for the procedure and all 64 codes.
+
+**Vectors lost between analyses.** Values made with `let` in one plot were
+gone after the next analysis, so the procedure compared against nothing.
+Cause: ngspice keeps `let` vectors in the current plot. Fix: every value
+carried across analyses is a `set` variable (`set x = "$&vec"`).
+
+**Transients started from the wrong code.** The trim sources had a pwl that
+started at 0 V and rose at 1-2 ns, and ngspice takes the operating point
+from the dc value: the first nanoseconds re-biased the DAC, and the 200 ns
+mirror-gate filters were still settling 300 ns later; the level bench read a
+gain of 1.8 V/V where AC gives 8.1. Fix: the fixture's trim sources are dc
+only (no bench switches the code inside a transient).
+
+**The procedure leaves the last code tried, not the chosen one.** The
+search steps one code past the best before it stops, so an analysis run
+straight after it is at a neighbouring code. Fix: a bench applies
+$trim_code again (resonance.inc) before measuring (trim.sp, level.sp).
+
+**DFT leakage of DC.** The level bench's one-bin DFT read the -80 dBm gain
+as 2.8 V/V. Cause: the window holds 50 periods only to a 10 ps grid step,
+and 0.6 V of DC leaked into the bin as much as the tone. Fix: subtract each
+node's mean over the window first (8.24 V/V, against 8.25 from AC).
+
+**Pads bench: a floating dummy moved the procedure.** An open dummy behind a
+DC block left a node with only capacitors to it; the operating point failed
+and fell back to a transient one, and the procedure read 592 MHz at code 16
+instead of about 800 MHz. Fix: no DC block on the dummies; the AI test
+structure's port is DC-coupled (Cc blocks DC anyway).
+
+**The supply costs 0.47 dB of gain at tt.** Through the 1.4 nH bond wire and
+its pad, the gain at 915 MHz is 18.35 dB against 18.82 with an ideal supply
+(pads bench, tt, supply_delta_db 0.472, limit 0.5 of DR-5): the on-chip vdd
+swings 0.52 times v(rf_in). Cause: the damped decoupling (3 ohm and L = 10 um
+MOS capacitors, lossy at RF) leaves several ohms where the CG and buffer
+currents return. To do: a low-resistance RF decoupling capacitor beside the
+damped bulk one, or the buffer on its own supply pad.
+
+**The AI test structure is barely an inductor at its tank pin.** Seen at tank
+through Cc it is inductive only 80-120 MHz below its self-resonance, Qmax
+0.1 to 1.9 (pads bench, all corners); as probed, the pad's 0.53 pF hides
+that band at ss_hot and ss_cold, so the post script prints no pad-side SRF
+there. To do: the test structure's port at lx, where the inductor is.
+
+**The inductor's parallel Q is 6.6, not 15.** The ai bench (benches/ai.sp,
+tt, schematic) splits Y(lx) as architecture.md's equation does, with X held
+at AC ground for the parallel part: Q_p 6.6 and L 23.1 nH at the trimmed
+code, 4.0 and 9.6 at codes 0 and 63 (DR-2 asks 15). Cause: M2 runs at 30 to
+75 uA over codes and corners, so gm2, the parallel loss, is 0.6-1.3 mS
+against the 0.5 mS of the plan. The series part is negative at most codes:
+the excess phase at node a behind M3 returns energy, so the whole Q_t is 29
+at the trimmed code at tt and 6.7 at code 63 at ss_cold and ss_hot, where
+the bandwidth row is missed. A two-frequency fit of G_p + jwC + 1/(R_s +
+jwL) put that negative conductance into G_p and gave a negative Q_p at code
+63; the held-X split follows the equation term by term. To do, with the
+corners: M2 on less current with gm1 raised to keep L, and the excess phase
+held by design rather than left to the code.
+
+## Blocks' first cuts
+
+**Buffer gain lost to body effect.** With the follower's body at vss its gmb
+(about 1.7 mS) cost about 0.5 dB against the mixer load. Fix: follower and
+replica with body on source, each in its own isolated p-well when drawn
+(buffer.sch); -2.3 dB from lx to rf_out at tt.
+
+**Buffer sink gds.** A short-L sink loaded rf_out beside the mixer load's
+2.3 mS. Fix: 50 separate units of W 4 / L 1 um (gds about 0.12 mS).
+
+**De-embedding import.** scikit-rf's OpenShort lives in
+skrf.calibration.deembedding; the first import path failed.
+
+## Noise against bandwidth (open)
+
+**NF 9.9 dB at tt against 8 dB.** The noise bench gives 9.94 dB at tt and
+11.25 dB at ss_hot (code 26 and 54; `signoff sim signoff/sontank.toml noise
+--samples 0`, schematic). Cause: the active inductor's channel-noise currents
+sit at lx, behind the Cc : C_T split; a current at lx reaches rf_out through
+942 ohm, the CG's signal current through 567 ohm, so each inductor current
+counts (942/567)^2 = 2.8 times in power (the 1/n^2 of the second review's
+case 2), and the kit's nfet channel-noise factor is about 1.5 where the
+budget took 1. The inductor gives F - 1 = 6.3 (M1 3.3, J1 1.4, M2 1.1), the
+CG device 2.05 (benches/noise.sp holds the hand check).
+
+Attempt 1, a grid of Cc and C_T at tt (schematic; the trim and noise decks
+of the run above with only XCC and XCT changed, trimmed at each point):
+
+| Cc (um) | C_T (um) | code | bw_mhz | g915_db | nf_db |
+|---|---|---|---|---|---|
+| 10 x 10 | 18 x 18 | 27 | 83.3 | 18.6 | 11.63 |
+| 12 x 12 | 17 x 17 | 25 | 114.6 | 18.3 | 10.18 |
+| 14 x 14 | 16 x 16 | 24 | 153.6 | 17.8 | 9.36 |
+| 17 x 17 | 17 x 17 | 26 | 192.7 | 16.8 | 8.91 |
+| 15 x 15 | 10 x 10 | 14 | 215.7 | 18.1 | 8.34 |
+| 17 x 17 | 14 x 14 | 20 | 216.7 | 17.2 | 8.48 |
+| 20 x 20 | 16 x 16 | 24 | 236.7 | 16.4 | 8.45 |
+| 20 x 20 | 12 x 12 | 17 | 282.0 | 16.7 | 7.99 |
+
+The split trades the two rows against each other: every point under 150 MHz
+is over 9.3 dB, and 8 dB comes only near 280 MHz. The design keeps Cc 12 x 12
+and C_T 17 x 17 (bandwidth met at tt), and the noise row stays open in
+signoff/pending. What would move it: less inductor noise per unit of
+inductance (a larger gm1 at the same w0 L, J1 with more overdrive where X has
+room), a higher-impedance tank so R_D need not be stepped up, or the CG
+current injected at lx with R_D's loading carried by a larger R_D.
+
+## Level (open)
+
+**The tank detunes and compresses at -60 dBm.** The level bench
+(benches/level.sp, tt, schematic, trimmed code 26) gives -0.38 dB and -1.6 %
+of resonance at -60 dBm, -3.9 dB and -5.1 % at -50 dBm, input P1dB -58.3 dBm
+against the -40 dBm of the budget; at -70 dBm the shift is -0.15 %. Cause:
+M2 carries the inductor's whole signal current on the mean current that J2
+sets (about 54 uA). At -58 dBm lx swings about 4.5 mV (11 times rf_in), so
+about 30 uA flows in w0 L = 147 ohm: a weak-inversion M2 modulated that far
+loses gm2, the inductance C_X / (gm1 gm2) grows and the resonance falls.
+The way out is at odds with two other findings: -40 dBm needs a peak of
+about 250 uA, so M2 and J2 near 300 uA; in weak inversion gm2 would rise six
+times (L and f0 move, C_X or gm1 must follow), in strong inversion at the
+same gm2 Vgs2 grows by about 0.5 V and X loses the headroom of DR-6. Not
+changed in this circuit: the datasheet's procedure states -70 dBm as its
+maximum input level (row trim_level_detune, met at tt), and input_p1db stays
+open in signoff/pending.
