@@ -12,12 +12,23 @@ foreach rs_k 0 1 2 3 4 5
   let rs_v = $rs_vdd * (floor(rs_cv / 2 ^ $rs_k) - 2 * floor(rs_cv / 2 ^ ($rs_k + 1)))
   alter vt$rs_k dc = $&rs_v
 end
+set rs_f = 0
+set rs_gpk = 0
 ac lin 141 0.4e9 1.8e9
+* markers first: a failed let keeps the old value, and an if on a missing
+* vector is false, so a sweep without v(rf_out) must not pass as a peak
+let rs_n = 0
 let rs_g = mag(v(rf_out)/v(rf_in))
 let rs_n = length(rs_g)
-let rs_ix = vector(rs_n)
-let rs_top = rs_g >= vecmax(rs_g)
-let rs_km = floor(mean(rs_top * rs_ix) / mean(rs_top))
+let rs_km = 0
+if rs_n >= 3
+  let rs_ix = vector(rs_n)
+  let rs_top = rs_g >= vecmax(rs_g)
+  let rs_km = floor(mean(rs_top * rs_ix) / mean(rs_top))
+end
+if rs_n < 3
+  echo "resonance: error: the sweep at code $rs_c gave no gain vector"
+else
 if rs_km = 0 or rs_km = rs_n - 1
   let rs_fe = real(frequency[rs_km]) / 1e6
   echo "resonance: error: the peak at code $rs_c lies on the window edge ($&rs_fe MHz): no resonance in 0.4-1.8 GHz"
@@ -43,4 +54,5 @@ else
     set rs_gpk = "$&rs_y1"
     set rs_ok = 1
   end
+end
 end

@@ -98,7 +98,7 @@ bash .ci/run
 ```
 
 `.ci/run` builds the netlists from the schematics, runs `make test` (pytest:
-de-embedding, the noise, ring and power measurements, the trim procedure and
+de-embedding, the noise, ring, power and level measurements, the trim procedure and
 peak finder on synthetic laws) and then `signoff run signoff/sontank.toml`,
 whole. `make` builds the netlists and runs the trim bench at tt.
 

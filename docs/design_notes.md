@@ -108,6 +108,17 @@ jwL) put that negative conductance into G_p and gave a negative Q_p at code
 corners: M2 on less current with gm1 raised to keep L, and the excess phase
 held by design rather than left to the code.
 
+**A sweep with no gain vector passed as a resonance.** With v(rf_out)
+missing, resonance.inc still set rs_ok = 1 and left rs_f from the code
+before. Cause: a failed `let` keeps the old value and an `if` on a missing
+vector is false. Fix: markers first (rs_f, rs_n), and an error line when the
+sweep gave no gain vector.
+
+**The level bench saved every node after its first reset.** Cause: `reset`
+clears the control block's save list (and any `stop when`). Fix:
+level_measure.inc saves its nodes again after each reset, and prints its
+figures only once every level was measured.
+
 ## Blocks' first cuts
 
 **Buffer gain lost to body effect.** With the follower's body at vss its gmb
