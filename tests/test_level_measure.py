@@ -29,10 +29,12 @@ import cmath
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import spicecase
+from spicecase import NUMBER, param, run, spice_number  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -55,26 +57,13 @@ DETUNE_FLOOR_REL = 2e-3
 Q_TOL = 2e-3  # the loaded Q from the -3 dB points, and the AC gain at 915 MHz
 F0_TOL = 5e-4  # the resonance from resonance.inc's parabola
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-          "meg": 1e6, "g": 1e9}
-
 
 # ---------------------------------------------------------------- running a deck, reading its output
 
-def spice_number(text):
-    """A SPICE number with an optional scale suffix (5n, 30m, 910e6)."""
-    m = re.fullmatch(r"(%s)(meg|[fpnumkg])?" % NUMBER, text.strip().lower())
-    if not m:
-        raise ValueError("not a number: %r" % text)
-    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
-
-
-def param(text, name):
-    hits = re.findall(r"^\.param\s+%s\s*=\s*(\S+)\s*$" % name, text, flags=re.M)
-    if len(hits) != 1:
-        raise ValueError("the deck sets %s %d times, not once" % (name, len(hits)))
-    return spice_number(hits[0])
+def deck_text(name, subs=()):
+    """The case deck NAME with the amplifier written in and each
+    (pattern, replacement) of SUBS applied once."""
+    return spicecase.deck_text(name, "level_amplifier.sp", subs)
 
 
 def levels_of(text):
@@ -82,39 +71,6 @@ def levels_of(text):
     if len(hits) != 1:
         raise ValueError("the deck sets lv_levels %d times, not once" % len(hits))
     return [int(v) for v in hits[0].split()]
-
-
-def deck_text(name, subs=()):
-    """The case deck NAME with the amplifier written in and each (pattern,
-    replacement) of SUBS applied once."""
-    path = CASES / name
-    if not path.is_file():
-        raise RuntimeError("no deck %s" % path)
-    text = path.read_text()
-    inc = ".include level_amplifier.sp\n"
-    if inc in text:
-        text = text.replace(inc, AMPLIFIER.read_text())
-    for pattern, repl in subs:
-        text, n = re.subn(pattern, lambda m: repl, text, count=1, flags=re.M)
-        if n != 1:
-            raise ValueError("%r found nothing to change" % pattern)
-    return text
-
-
-def run(text, folder):
-    """Run a deck text in ngspice from FOLDER; return (exit code, output)."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise RuntimeError("ngspice is not on PATH")
-    # the decks include benches/level_measure.inc (and it resonance.inc),
-    # found through sourcepath; a copy in FOLDER/benches comes first
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nsetcs sourcepath = ( $sourcepath '%s' '%s' )\n" % (ROOT, CASES))
-    deck = folder / "case.sp"
-    deck.write_text(text)
-    proc = subprocess.run([ngspice, "-b", str(deck)], cwd=folder,
-                          capture_output=True, text=True, timeout=120)
-    return proc.returncode, proc.stdout + proc.stderr
 
 
 def parse(out):

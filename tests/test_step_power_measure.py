@@ -22,11 +22,12 @@ stopped early, a missing vector, an unsettled current: no figure.
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import spicecase
+from spicecase import NUMBER, param, run, spice_number  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -40,58 +41,13 @@ T_END = 210e-9
 # printed digits; 0.1 % still tells a factor of 2, a sign or a unit slip
 POWER_TOL = 1e-3
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-          "meg": 1e6, "g": 1e9}
-
 
 # ---------------------------------------------------------------- running a deck, reading its output
 
-def spice_number(text):
-    """A SPICE number with an optional scale suffix (5n, 1.2k, 40m)."""
-    m = re.fullmatch(r"(%s)(meg|[fpnumkg])?" % NUMBER, text.strip().lower())
-    if not m:
-        raise ValueError("not a number: %r" % text)
-    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
-
-
-def param(text, name):
-    hits = re.findall(r"^\.param\s+%s\s*=\s*(\S+)\s*$" % name, text, flags=re.M)
-    if len(hits) != 1:
-        raise ValueError("the deck sets %s %d times, not once" % (name, len(hits)))
-    return spice_number(hits[0])
-
-
 def deck_text(name, subs=()):
-    """The case deck NAME with the resonator written in (ring decks) and each
+    """The case deck NAME with the resonator (ring decks) written in and each
     (pattern, replacement) of SUBS applied once."""
-    path = CASES / name
-    if not path.is_file():
-        raise RuntimeError("no deck %s" % path)
-    text = path.read_text()
-    inc = ".include ring_resonator.sp\n"
-    if inc in text:
-        text = text.replace(inc, RESONATOR.read_text())
-    for pattern, repl in subs:
-        text, n = re.subn(pattern, lambda m: repl, text, count=1, flags=re.M)
-        if n != 1:
-            raise ValueError("%r found nothing to change" % pattern)
-    return text
-
-
-def run(text, folder):
-    """Run a deck text in ngspice from FOLDER; return (exit code, stdout)."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise RuntimeError("ngspice is not on PATH")
-    # the decks include benches/*_measure.inc, found through sourcepath
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nsetcs sourcepath = ( $sourcepath '%s' '%s' )\n" % (ROOT, CASES))
-    deck = folder / "case.sp"
-    deck.write_text(text)
-    proc = subprocess.run([ngspice, "-b", str(deck)], cwd=folder,
-                          capture_output=True, text=True, timeout=120)
-    return proc.returncode, proc.stdout + proc.stderr
+    return spicecase.deck_text(name, "ring_resonator.sp", subs)
 
 
 def parse(out, figure, case):
