@@ -93,10 +93,8 @@ foreach ai_c $ai_codes
   end
   let ai_nn = $ai_n + 1
   set ai_n = "$&ai_nn"
-  foreach ai_k 0 1 2 3 4 5
-    let ai_v = $rs_vdd * (floor($ai_c / 2 ^ $ai_k) - 2 * floor($ai_c / 2 ^ ($ai_k + 1)))
-    alter vt$ai_k dc = $&ai_v
-  end
+  set tc_code = $ai_c
+.include benches/trim_code.inc
 * ---- the amplifier's bias at this code, from a transient ----
   set ai_tok = 1
   tran 0.1n 40n
@@ -105,14 +103,11 @@ foreach ai_c $ai_codes
     echo "ai: error: the transient at code $ai_c stopped at $&ai_tend s"
     set ai_tok = 0
   end
-  foreach ai_k 0 1 2 3 4 5
-    let ai_v = $rs_vdd * (floor($ai_c / 2 ^ $ai_k) - 2 * floor($ai_c / 2 ^ ($ai_k + 1)))
-    let ai_pin = v(trim$ai_k)
-    let ai_p0 = ai_pin[0]
-    if abs(ai_p0 - ai_v) > 1m
-      echo "ai: error: trim pin $ai_k at code $ai_c starts at $&ai_p0 V, not $&ai_v V"
-      set ai_tok = 0
-    end
+  set tc_code = $ai_c
+.include benches/trim_pins.inc
+  if $tc_ok = 0
+    echo "ai: error: trim pin $tc_bad at code $ai_c starts at $tc_p0v V, not $tc_want V"
+    set ai_tok = 0
   end
   if $ai_tok = 1
     let ai_vx = -1

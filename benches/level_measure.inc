@@ -174,10 +174,8 @@ if $lv_fail = 0
     reset
     save rf_in rf_out trim0 trim1 trim2 trim3 trim4 trim5
 * reset restores the trim sources: set the code again
-    foreach lv_k 0 1 2 3 4 5
-      let lv_v = $rs_vdd * (floor($lv_c / 2 ^ $lv_k) - 2 * floor($lv_c / 2 ^ ($lv_k + 1)))
-      alter vt$lv_k dc = $&lv_v
-    end
+    set tc_code = $lv_c
+.include benches/trim_code.inc
     set lv_prev = "$curplot"
     tran 10p 150n 95.355n
     set lv_rn = "$curplot"

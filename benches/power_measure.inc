@@ -47,10 +47,8 @@ if $pw_fail = 0
 end
 if $pw_fail = 0
   save i(vdd) trim0 trim1 trim2 trim3 trim4 trim5
-  foreach pw_k 0 1 2 3 4 5
-    let pw_v = $rs_vdd * (floor($pw_code / 2 ^ $pw_k) - 2 * floor($pw_code / 2 ^ ($pw_k + 1)))
-    alter vt$pw_k dc = $&pw_v
-  end
+  set tc_code = $pw_code
+.include benches/trim_code.inc
 * the operating point at the code, as the procedure's AC sweep saw it
   set pw_prev = "$curplot"
   op
@@ -79,16 +77,11 @@ if $pw_fail = 0
     echo "power: error: the transient stopped at $&pw_tend s"
     set pw_fail = 1
   end
-  foreach pw_k 0 1 2 3 4 5
-    let pw_v = $rs_vdd * (floor($pw_code / 2 ^ $pw_k) - 2 * floor($pw_code / 2 ^ ($pw_k + 1)))
-    let pw_p0 = 1e30
-    let pw_pin = 1e30
-    let pw_pin = v(trim$pw_k)
-    let pw_p0 = pw_pin[0]
-    if abs(pw_p0 - pw_v) > 1m
-      echo "power: error: trim pin $pw_k starts at $&pw_p0 V, not $&pw_v V"
-      set pw_fail = 1
-    end
+  set tc_code = $pw_code
+.include benches/trim_pins.inc
+  if $tc_ok = 0
+    echo "power: error: trim pin $tc_bad starts at $tc_p0v V, not $tc_want V"
+    set pw_fail = 1
   end
 end
 if $pw_fail = 0

@@ -1,5 +1,5 @@
 * resonance.inc: the resonance at one trim code, as ngspice control lines.
-* Sets the trim sources vt0..vt5 (bench sources behind the 1 kohm pin
+* Sets the trim sources vt0..vt5 (trim_code.inc, the bench sources behind the pin
 * resistors) to the bits of code $rs_c at level $rs_vdd, runs an AC sweep over
 * 0.4-1.8 GHz in 10 MHz steps, takes the largest |v(rf_out)/v(rf_in)|, sweeps
 * again +-12 MHz around it in 1 MHz steps and refines the peak with a parabola.
@@ -7,11 +7,8 @@
 * and the notch below f0 sit outside it, DR-3): rs_ok = 0 and an error line.
 * Leaves: rs_ok, rs_f (Hz), rs_gpk (peak gain, V/V).
 set rs_ok = 0
-let rs_cv = $rs_c
-foreach rs_k 0 1 2 3 4 5
-  let rs_v = $rs_vdd * (floor(rs_cv / 2 ^ $rs_k) - 2 * floor(rs_cv / 2 ^ ($rs_k + 1)))
-  alter vt$rs_k dc = $&rs_v
-end
+set tc_code = $rs_c
+.include benches/trim_code.inc
 set rs_f = 0
 set rs_gpk = 0
 ac lin 141 0.4e9 1.8e9

@@ -58,10 +58,8 @@ if $st_fail = 0
   set st_ncodes = 0
   foreach st_c $st_codes
 * ---- trim sources at code $st_c ----
-    foreach st_k 0 1 2 3 4 5
-      let st_v = $rs_vdd * (floor($st_c / 2 ^ $st_k) - 2 * floor($st_c / 2 ^ ($st_k + 1)))
-      alter vt$st_k dc = $&st_v
-    end
+    set tc_code = $st_c
+.include benches/trim_code.inc
 * ---- idle run ----
     alter vrf pwl = [ 0 0 1n 0 ]
     set st_prev = "$curplot"
@@ -80,16 +78,11 @@ if $st_fail = 0
       set st_fail = 1
       break
     end
-    foreach st_k 0 1 2 3 4 5
-      let st_v = $rs_vdd * (floor($st_c / 2 ^ $st_k) - 2 * floor($st_c / 2 ^ ($st_k + 1)))
-      let st_p0 = -1e30
-      let st_pin = -1e30
-      let st_pin = v(trim$st_k)
-      let st_p0 = st_pin[0]
-      if abs(st_p0 - st_v) > 1m
-        echo "step: error: trim pin $st_k at code $st_c starts at $&st_p0 V, not $&st_v V"
-        set st_fail = 1
-      end
+    set tc_code = $st_c
+.include benches/trim_pins.inc
+    if $tc_ok = 0
+      echo "step: error: trim pin $tc_bad at code $st_c starts at $tc_p0v V, not $tc_want V"
+      set st_fail = 1
     end
     if $st_fail = 1
       break

@@ -370,7 +370,7 @@ def patched_include(folder, edits):
 
 
 # the lines that set the code again after the reset in the level loop
-REAPPLY = (r"^    foreach lv_k 0 1 2 3 4 5\n      let lv_v = .*\n      alter vt\$lv_k dc = \$&lv_v\n    end\n", "")
+REAPPLY = (r"^    set tc_code = \$lv_c\n\.include benches/trim_code\.inc\n", "")
 # the pin check in the level loop
 PIN_CHECK = (r"^    if lv_code <> \$lv_c\n(?:      .*\n)*?    end\n", "")
 

@@ -119,6 +119,20 @@ clears the control block's save list (and any `stop when`). Fix:
 level_measure.inc saves its nodes again after each reset, and prints its
 figures only once every level was measured.
 
+**Bench traps met in ngspice.** A check after `linearize` passed with the
+vector missing: `linearize` makes a plot even then, so the ring measurement
+checks the vector's length. A vector named `gt` failed: `gt`, `lt`, `ge`,
+`le`, `ne` and `eq` are operators. The ai bench's saturation sweep read
+"out of interval": its start voltage came back rounded through a 6-digit
+string, so it takes the first sweep point by index. A transient ending at
+210 ns failed at ss_hot with 'timestep too small' on its last step; the step
+bench runs to 212 ns and measures to 210 ns.
+
+**The code was set in five places.** Each bench that measures at a code
+carried its own copy of the loop over the trim sources, and three its own
+pin check. Now benches/trim_code.inc sets the pins and benches/trim_pins.inc
+checks them (same figures at tt before and after, every bench).
+
 ## Blocks' first cuts
 
 **Buffer gain lost to body effect.** With the follower's body at vss its gmb
