@@ -1,0 +1,580 @@
+# Active inductor (xschem/active_inductor.sch) drawn with Magic's sky130 device
+# generators and straight metal. From /work/main:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/active_inductor.tcl
+# writes build/layout/active_inductor.gds.
+#
+# Floor plan, bottom to top: RF2; bottom tracks (vc n2 n2f vss); MVC MN2D MJ2
+# under M1; M1; M3 with M2 (deep n-well) on its right; channel (vdd vc);
+# MJ1 rows; MPU2 MPU3 MP0; top tracks (vdd pg n2 vc ibias); RF1. CF1 CF2
+# on the left; CT CC CVC on the right, CT and CC on the lx vertical.
+# Metal: m1 in devices, m2 across (straps, tracks), m3 up and down, m4 to
+# the MIM top plates.
+
+# ---- Sizes: total W (um) over nf fingers, L (um), as in the schematic
+set S(M1)   {w 300 l 0.15 nf 60 type nfet_01v8_lvt}
+set S(M3)   {w 80  l 0.5  nf 16 type nfet_01v8}
+set S(M2)   {w 10  l 0.15 nf 2  type nfet_01v8_lvt}
+set S(MJ1)  {w 816 l 2    nf 96 type pfet_01v8_lvt}
+set S(MP0)  {w 68  l 2    nf 8  type pfet_01v8_lvt}
+set S(MPU2) {w 34  l 2    nf 4  type pfet_01v8_lvt}
+set S(MPU3) {w 17  l 2    nf 2  type pfet_01v8_lvt}
+set S(MN2D) {w 2   l 2    nf 1  type nfet_01v8}
+set S(MJ2)  {w 3   l 2    nf 1  type nfet_01v8}
+set S(MVC)  {w 0.5 l 2    nf 1  type nfet_01v8}
+# cap_mim_m3_1 W L (um)
+set C(CF1) {31 31}
+set C(CVC) {31 31}
+set C(CF2) {31 31}
+set C(CT)  {17 17}
+set C(CC)  {12 12}
+# res_high_po 0.35 um wide, L (um)
+set R(RF1) 98
+set R(RF2) 98
+
+# ---- Layout choices
+set J1ROWS 4     ;# MJ1 in rows of nf/J1ROWS fingers
+set DUM 1        ;# dummy fingers at each end of M1 and M2
+set BAND 0.6     ;# strap height over the fingers: the strap couples to the
+                 ;# gates and the other terminal's contacts under it
+set TP 0.8       ;# track pitch (m2 tracks, 0.4 wide)
+set DNM 1.8      ;# M2's guard ring centre to its deep n-well edge
+
+# ---- Drawing helpers (um; 5 nm grid)
+proc q {v} {expr {round($v*200.0)/200.0}}
+proc r {layer x1 y1 x2 y2} {
+    box values [q [expr {min($x1,$x2)}]]um [q [expr {min($y1,$y2)}]]um \
+        [q [expr {max($x1,$x2)}]]um [q [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+# via areas at the kit's minimum, with the one-side extra enclosure
+proc v1 {x y} {
+    r m1 [expr {$x-.18}] [expr {$y-.13}] [expr {$x+.18}] [expr {$y+.13}]
+    r m2 [expr {$x-.13}] [expr {$y-.18}] [expr {$x+.13}] [expr {$y+.18}]
+    r via1 [expr {$x-.13}] [expr {$y-.13}] [expr {$x+.13}] [expr {$y+.13}]
+}
+proc v2 {x y} {
+    r m2 [expr {$x-.14}] [expr {$y-.19}] [expr {$x+.14}] [expr {$y+.19}]
+    r m3 [expr {$x-.2}] [expr {$y-.17}] [expr {$x+.2}] [expr {$y+.17}]
+    r via2 [expr {$x-.14}] [expr {$y-.14}] [expr {$x+.14}] [expr {$y+.14}]
+}
+proc v3 {x y} {
+    r m3 [expr {$x-.21}] [expr {$y-.2}] [expr {$x+.21}] [expr {$y+.2}]
+    r m4 [expr {$x-.2}] [expr {$y-.2}] [expr {$x+.2}] [expr {$y+.2}]
+    r via3 [expr {$x-.16}] [expr {$y-.16}] [expr {$x+.16}] [expr {$y+.16}]
+}
+# m1 to m3 at one point
+proc v12 {x y} {v1 $x $y; v2 $x $y}
+# vertical m3 wire, 0.4 wide
+proc m3v {x y1 y2} {r m3 [expr {$x-.2}] $y1 [expr {$x+.2}] $y2}
+# horizontal m2 track, 0.4 wide
+proc m2h {y x1 x2} {r m2 $x1 [expr {$y-.2}] $x2 [expr {$y+.2}]}
+
+# Centre of an instance's bounding box (every generated cell is symmetric).
+proc centre {name} {
+    select cell $name
+    set b [box values]
+    set u [magic::i2u 1]
+    list [expr {([lindex $b 0]+[lindex $b 2])*$u/2}] [expr {([lindex $b 1]+[lindex $b 3])*$u/2}]
+}
+proc place {name x y} {
+    lassign [centre $name] bx by
+    set dx [q [expr {$x-$bx}]]
+    set dy [q [expr {$y-$by}]]
+    select cell $name
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+}
+# Generate at a fresh spot: Magic refuses an identical cell on top of another.
+set GEN 0
+proc spot {} {incr ::GEN; box values [expr {$::GEN*300}]um -1000um [expr {$::GEN*300}]um -1000um}
+proc fixed {name} {
+    set u [magic::i2u 1]
+    lmap v [cellname property [instance list celldef $name] FIXED_BBOX] {expr {$v*$u}}
+}
+
+# ---- MOSFET: generate NF(+2 DUM) fingers with guard ring (m1 on its top and
+# bottom sides) and keep what the wiring needs in G(name).
+proc mos {name spec {dum 0} {nfrow 0}} {
+    global G
+    set w [dict get $spec w]; set l [dict get $spec l]; set nf [dict get $spec nf]
+    set wf [q [expr {double($w)/$nf}]]
+    if {$nfrow > 0} {set nf $nfrow}
+    if {$dum > 0 && $nf % 2} {error "$name: dummies need even nf (both ends source)"}
+    set n [expr {$nf + 2*$dum}]
+    set type sky130_fd_pr__[dict get $spec type]
+    set p [sky130::${type}_defaults]
+    dict set p w $wf; dict set p l $l; dict set p nf $n
+    dict set p viagt 100; dict set p viagb 100
+    spot
+    magic::gencell sky130::$type $name {*}$p
+    lassign [fixed $name] x1 y1 x2 y2
+    # finger pitch as the generator draws it: gate (at least 0.185 when
+    # fingered) plus 2 x 0.145 to the contact centres, half-gate on 5 nm
+    set le [expr {($n > 1 && $l < 0.185) ? 0.185 : $l}]
+    set pitch [expr {2*ceil($le*100 - 1e-6)/200.0 + 0.29}]
+    set gtp [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
+    # the guard ring (FIXED_BBOX) must sit where these numbers put it
+    if {abs($x2 - $n*$pitch/2.0 - 0.57) > 0.006 || abs($y2 - $wf/2.0 - $gtp - 0.51) > 0.006} {
+        error "$name: generated geometry differs from the one this script assumes"
+    }
+    set G($name) [dict create n $n nf $nf dum $dum wf $wf l $l pitch $pitch \
+        hx $x2 hy $y2 gtp $gtp alt [expr {$n > 1 && $l < 0.26}] \
+        pw [expr {$l < 0.33 ? 0.29 : $l - 0.04}] cx 0 cy 0]
+}
+proc put {name x y} {
+    global G
+    place $name $x $y
+    dict set G($name) cx [q $x]; dict set G($name) cy [q $y]
+}
+proc gv {name key} {global G; dict get $G($name) $key}
+# x of contact column j (0..n) and of finger k (0..n-1)
+proc col {name j} {expr {[gv $name cx] + ($j - [gv $name n]/2.0)*[gv $name pitch]}}
+proc fin {name k} {expr {[gv $name cx] + ($k + 0.5 - [gv $name n]/2.0)*[gv $name pitch]}}
+# y of the gate pads (side t or b) and of the guard ring sides
+proc ypad {name s} {expr {[gv $name cy] + ($s eq "t" ? 1 : -1)*([gv $name wf]/2.0 + [gv $name gtp])}}
+proc yring {name s} {expr {[gv $name cy] + ($s eq "t" ? 1 : -1)*[gv $name hy]}}
+# x range of the real (not dummy) fingers' gate pads
+proc xgates {name} {
+    set d [gv $name dum]; set h [expr {[gv $name pw]/2.0}]
+    list [expr {[fin $name $d] - $h}] [expr {[fin $name [expr {[gv $name n]-$d-1}]] + $h}]
+}
+# Source and drain columns; dummy columns go with the source.
+proc cols {name which} {
+    set d [gv $name dum]; set nf [gv $name nf]; set out {}
+    for {set j 0} {$j <= [gv $name n]} {incr j} {
+        set s [expr {$j < $d || $j > $d+$nf || ($j-$d) % 2 == 0}]
+        if {($which eq "s") == $s} {lappend out $j}
+    }
+    return $out
+}
+# m2 strap across the fingers near the top (t) or bottom (b) end of the
+# contacts, via1 on the source (s) or drain (d) columns; X1 X2 extend it.
+proc yband {name side} {
+    expr {[gv $name cy] + ($side eq "t" ? 1 : -1)*([gv $name wf]/2.0 - 0.2 - $::BAND/2.0)}
+}
+proc band {name which side {x1 {}} {x2 {}}} {
+    set ya [expr {[yband $name $side] - $::BAND/2.0}]
+    set yb [expr {$ya + $::BAND}]
+    if {$x1 eq ""} {set x1 [expr {[col $name 0] - .2}]}
+    if {$x2 eq ""} {set x2 [expr {[col $name [gv $name n]] + .2}]}
+    r m2 $x1 $ya $x2 $yb
+    foreach j [cols $name $which] {
+        set x [col $name $j]
+        r m1 [expr {$x-.13}] [expr {$ya-.05}] [expr {$x+.13}] [expr {$yb+.05}]
+        r via1 [expr {$x-.13}] $ya [expr {$x+.13}] $yb
+    }
+}
+# m1 bar joining the real fingers' gate pads on side S (t or b); as tall
+# as a via1, and at least 0.4 long (m1 area)
+proc gbar {name s} {
+    lassign [xgates $name] xa xb
+    set e [expr {max(0, (0.4 - ($xb - $xa))/2.0)}]
+    set y [ypad $name $s]
+    r m1 [expr {$xa-$e}] [expr {$y-.13}] [expr {$xb+$e}] [expr {$y+.13}]
+}
+# gate bars: the top one carries the gate; the bottom one too where the
+# contacts alternate, or where a lone bottom pad is under the m1 minimum area
+proc gates {name} {
+    gbar $name t
+    if {[gv $name alt] || [gv $name pw] < 0.4} {gbar $name b}
+}
+# Dummy gates to the guard ring (the ring is on the source net).
+proc dummies {name} {
+    set n [gv $name n]
+    for {set k 0} {$k < [gv $name dum]} {incr k} {
+        foreach f [list $k [expr {$n-1-$k}]] {
+            foreach s {t b} {
+                if {[gv $name alt] && (($f % 2 == 1) != ($s eq "t"))} continue
+                set x [fin $name $f]; set h [expr {[gv $name pw]/2.0}]
+                r m1 [expr {$x-$h}] [ypad $name $s] [expr {$x+$h}] [yring $name $s]
+            }
+        }
+    }
+}
+# Via stacks m1->m3 on a guard ring side / gate bar, at x.
+proc ringtap {name s x} {v12 $x [yring $name $s]}
+proc gatetap {name s x} {v12 $x [ypad $name $s]}
+# Positions at least SP apart within X1..X2, about every STEP, away from AVOID.
+proc slots {x1 x2 step {avoid {}} {sp 1.0}} {
+    set out {}
+    set m [expr {max(1, int(($x2-$x1)/$step))}]
+    for {set i 0} {$i <= $m} {incr i} {
+        set x [q [expr {$x1 + ($x2-$x1)*$i/double($m)}]]
+        set ok 1
+        foreach a $avoid {if {abs($x-$a) < $sp} {set ok 0}}
+        if {$ok} {lappend out $x; lappend avoid $x}
+    }
+    return $out
+}
+
+# ---- Passives
+proc cap {name wl {mirror 0}} {
+    global G
+    lassign $wl w l
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w; dict set p l $l; dict set p wmax $w; dict set p lmax $l
+    spot
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    # mirrored: bottom-plate via3 strip on the left
+    if {$mirror} {select cell $name; sideways; select clear}
+    set G($name) [dict create w $w l $l hx [expr {$w/2.0 + .93}] hy [expr {$l/2.0 + .2}] \
+        tx [expr {$mirror ? .73 : -.73}] cx 0 cy 0]
+}
+# top plate (m4) centre and half sizes
+proc top {name} {
+    list [expr {[gv $name cx] + [gv $name tx]}] [gv $name cy] \
+        [expr {[gv $name w]/2.0 - .3}] [expr {[gv $name l]/2.0 - .3}]
+}
+proc res {name l {nwell 0}} {
+    global G
+    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set p l $l; dict set p viagl 100; dict set p viagr 100; dict set p n_guard $nwell
+    spot
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
+    select cell $name; clockwise 90; select clear
+    lassign [fixed $name] x1 y1 x2 y2
+    # lying along x: terminals at +-(l/2 + 1), guard sides at +-hx in y
+    set G($name) [dict create l $l hy $x2 hl $y2 term [expr {$l/2.0 + 1.0}] cx 0 cy 0]
+}
+
+# =====================================================================
+# no stale GDS if this script stops
+file mkdir build/layout
+file delete build/layout/active_inductor.gds
+load active_inductor
+
+# ---- Generate
+set nrow [expr {[dict get $S(MJ1) nf] / $J1ROWS}]
+if {$nrow * $J1ROWS != [dict get $S(MJ1) nf]} {error "MJ1 nf must divide into $J1ROWS rows"}
+for {set i 0} {$i < $J1ROWS} {incr i} {mos J1_$i $S(MJ1) 0 $nrow}
+foreach d {MP0 MPU2 MPU3 M3 MN2D MJ2 MVC} {mos $d $S($d)}
+mos M1 $S(M1) $DUM
+mos M2 $S(M2) $DUM
+foreach c {CF1 CF2} {cap $c $C($c) 1}
+foreach c {CT CC CVC} {cap $c $C($c)}
+res RF1 $R(RF1) 1
+res RF2 $R(RF2)
+
+# ---- Columns (x)
+set capw 0; foreach c {CF1 CF2} {set capw [expr {max($capw, [gv $c hx])}]}
+set xcap [expr {$capw + 0.5}]                ;# cap column centre
+set xs_n2 [expr {$xcap + $capw + 1.5}]       ;# side verticals n2, vc
+set xs_vc [expr {$xs_n2 + 1.2}]
+# core half width: widest row
+set p0w 0; foreach d {MP0 MPU3 MPU2} {set p0w [expr {$p0w + 2*[gv $d hx] + 1.0}]}
+set rowar [expr {[gv M3 hx] + 1.0 + 2*($DNM + 0.4 + [gv M2 hx])}]   ;# M3 centred, M2 right
+set corehw [expr {max([gv J1_0 hx], [gv M1 hx], $p0w/2.0, $rowar)}]
+set xc [q [expr {$xs_vc + 1.5 + $corehw}]]
+set xlx [q [expr {$xc + $corehw + 1.2}]]     ;# lx vertical
+
+# ---- Rows (y), bottom up
+set yrf2 [q [expr {[gv RF2 hy] + 0.3}]]
+set yt_vc [q [expr {$yrf2 + [gv RF2 hy] + 1.2}]]
+set yt_n2 [expr {$yt_vc + $TP}]
+set yt_n2f [expr {$yt_n2 + $TP}]
+set yvss [expr {$yt_n2f + $TP + 0.4}]        ;# vss rail, 1.2 wide
+set hyc 0; foreach d {MVC MN2D MJ2} {set hyc [expr {max($hyc, [gv $d hy])}]}
+set yC [q [expr {$yvss + 0.6 + 1.0 + $hyc}]]
+set yB [q [expr {$yC + $hyc + 0.6 + [gv M1 hy]}]]
+# M2's deep n-well reaches DNM past its ring, its n-well ring 0.4 more
+set yA [q [expr {$yB + [gv M1 hy] + max(0.6 + [gv M3 hy], 0.6 + 0.4 + $DNM + [gv M2 hy])}]]
+# channel: two tracks above the deep n-well, pfet n-well 4.5 um from it
+set yc_vdd [q [expr {$yA + max([gv M3 hy], [gv M2 hy] + $DNM) + 0.8}]]
+set yc_vc [expr {$yc_vdd + $TP}]
+set hyj [gv J1_0 hy]
+set yJ [q [expr {max($yc_vc + 0.8, $yA + [gv M2 hy] + $DNM + 4.5) + 0.27 + $hyj}]]
+for {set i 0} {$i < $J1ROWS} {incr i} {set yJ$i [q [expr {$yJ + $i*(2*$hyj + 0.6)}]]}
+set hyp 0; foreach d {MP0 MPU3 MPU2} {set hyp [expr {max($hyp, [gv $d hy])}]}
+set yP [q [expr {[set yJ[expr {$J1ROWS-1}]] + $hyj + 0.6 + $hyp}]]
+# the cap columns may need the top tracks higher than the pfets do
+set ycl [expr {$yvss + 1.2 + 2*[gv CF2 hy] + 1.6 + 2*[gv CF1 hy] + 2.0}]
+set ycr [expr {$yvss + 1.2 + 2*([gv CT hy] + [gv CC hy] + [gv CVC hy]) + 2*1.6 + 2.0}]
+set yP [q [expr {max($yP, max($ycl, $ycr) - $hyp - 1.2)}]]
+set yt_vdd [q [expr {$yP + $hyp + 1.2}]]
+set yt_pg [expr {$yt_vdd + $TP}]
+set yt_n2t [expr {$yt_pg + $TP}]
+set yt_vct [expr {$yt_n2t + $TP}]
+set yt_ib [expr {$yt_vct + $TP}]
+set yrf1 [q [expr {$yt_ib + 1.0 + [gv RF1 hy]}]]
+
+# ---- Place
+for {set i 0} {$i < $J1ROWS} {incr i} {put J1_$i $xc [set yJ$i]}
+set x [expr {$xc - $p0w/2.0}]
+foreach d {MPU2 MPU3 MP0} {
+    put $d [expr {$x + 0.5 + [gv $d hx]}] $yP
+    set x [expr {$x + 2*[gv $d hx] + 1.0}]
+}
+put M3 $xc $yA
+set xm2 [q [expr {$xc + [gv M3 hx] + 1.0 + $DNM + 0.4 + [gv M2 hx]}]]
+put M2 $xm2 $yA
+put M1 $xc $yB
+set x [expr {[col M1 0] - 0.5}]
+foreach d {MVC MN2D MJ2} {
+    put $d [expr {$x + [gv $d hx]}] $yC
+    set x [expr {$x + 2*[gv $d hx] + 1.0}]
+}
+# left column: CF1 faces the top tracks, CF2 the bottom ones
+put CF1 $xcap [q [expr {$yt_vdd - 2.0 - [gv CF1 hy]}]]
+put CF2 $xcap [q [expr {$yvss + 1.2 + [gv CF2 hy]}]]
+# right column, bottom up: CT and CC beside rows A-B on the lx vertical, CVC
+set xrc [q [expr {$xlx + 1.0 + max([gv CT hx], [gv CC hx], [gv CVC hx])}]]
+put CT $xrc [q [expr {$yvss + 1.2 + [gv CT hy]}]]
+put CC $xrc [q [expr {[gv CT cy] + [gv CT hy] + 1.6 + [gv CC hy]}]]
+put CVC $xrc [q [expr {[gv CC cy] + [gv CC hy] + 1.6 + [gv CVC hy]}]]
+put RF1 [q [expr {0.5 + [gv RF1 hl]}]] $yrf1
+put RF2 [q [expr {0.5 + [gv RF2 hl]}]] $yrf2
+# what this plan needs of the sizes
+proc need {cond msg} {if {![uplevel 1 [list expr $cond]]} {error "layout plan: $msg"}}
+need {[gv CF1 cy] - [gv CF1 hy] > [gv CF2 cy] + [gv CF2 hy] + 1.59} "CF1 and CF2 overlap in the left column"
+need {[gv CVC cy] + [gv CVC hy] + 1.99 < $yt_vdd} "the right column reaches the top tracks"
+need {[gv MJ2 cx] + [gv MJ2 hx] < [gv M1 cx] + [gv M1 hx]} "MVC MN2D MJ2 are wider than M1"
+
+# ---- Track bookkeeping: m2 tracks drawn at the end over the x they serve
+proc track {name y} {global TR; set TR($name) [list $y {}]}
+proc ty {name} {global TR; lindex $TR($name) 0}
+proc reach {name x} {global TR; lset TR($name) 1 end+1 $x}
+# m3 from (x,y) with a stack from layer L (m1 m2 m3) down or up to track T
+proc totrack {t x y l} {
+    switch $l {m1 {v12 $x $y} m2 {v2 $x $y}}
+    m3v $x $y [ty $t]; v2 $x [ty $t]; reach $t $x
+}
+foreach {t y} [list t_vdd $yt_vdd t_pg $yt_pg t_n2 $yt_n2t t_vc $yt_vct t_ib $yt_ib \
+    c_vdd $yc_vdd c_vc $yc_vc b_vc $yt_vc b_n2 $yt_n2 b_n2f $yt_n2f] {track $t $y}
+
+# ---- PMOS: MJ1 rows and the mirror row (bands: source/vdd above, drain below)
+set pmos [list MPU2 MPU3 MP0]
+for {set i 0} {$i < $J1ROWS} {incr i} {lappend pmos J1_$i}
+foreach d $pmos {
+    band $d d b
+    band $d s t
+    gates $d
+}
+proc ydb {d} {yband $d b}
+proc ysb {d} {yband $d t}
+# mirror row: drain, gate and source each up to its top track
+set p0x {}
+foreach {d dn gn} {MPU2 t_n2 t_pg MPU3 t_vc t_pg MP0 t_ib t_ib} {
+    set x [gv $d cx]
+    totrack $dn [expr {$x-1.2}] [ydb $d] m2
+    totrack $gn $x [ypad $d t] m1
+    totrack t_vdd [expr {$x+1.2}] [ysb $d] m2
+    ringtap $d t [expr {$x+1.2}]
+    lappend p0x [expr {$x-1.2}] $x [expr {$x+1.2}]
+}
+# x: verticals over M3 from every MJ1 drain strap down to M3's drain strap
+set yx [yband M3 t]   ;# M3 drain strap centre
+set xl [expr {[col M3 0] + 0.4}]; set xr [expr {[col M3 [gv M3 n]] - 0.4}]
+set xv [slots $xl $xr 4.0]
+set ytop J1_[expr {$J1ROWS-1}]
+foreach x $xv {
+    m3v $x [ydb $ytop] $yx
+    for {set i 0} {$i < $J1ROWS} {incr i} {v2 $x [ydb J1_$i]}
+}
+# M3 gate (vc) up to the channel track
+set m3g [slots $xl $xr 3.0 $xv 1.2]
+foreach x $m3g {totrack c_vc $x [ypad M3 t] m1}
+# pg: down from the top track to every MJ1 gate bar
+set pgv [slots [expr {$xc - 0.6*[gv J1_0 hx]}] [expr {$xc + 0.6*[gv J1_0 hx]}] 100 [concat $p0x $xv] 1.2]
+foreach x $pgv {
+    v2 $x $yt_pg; reach t_pg $x
+    m3v $x [ypad J1_0 t] $yt_pg
+    for {set i 0} {$i < $J1ROWS} {incr i} {gatetap J1_$i t $x}
+}
+# vdd: top track to channel track over all pfets, tapping sources and rings
+set vddv [slots [expr {$xc - [gv J1_0 hx] + 0.6}] [expr {$xc + [gv J1_0 hx] - 0.6}] 4.0 \
+    [concat $p0x $xv $pgv $m3g] 1.2]
+foreach x $vddv {
+    v2 $x $yt_vdd; reach t_vdd $x
+    v2 $x $yc_vdd; reach c_vdd $x
+    m3v $x $yc_vdd $yt_vdd
+    foreach d $pmos {
+        if {abs($x - [gv $d cx]) > [gv $d hx] - 0.5} continue
+        v2 $x [ysb $d]; ringtap $d t $x; ringtap $d b $x
+    }
+}
+# one n-well over all pfets
+set nx1 1e9; set nx2 -1e9
+foreach d $pmos {
+    set nx1 [expr {min($nx1, [gv $d cx] - [gv $d hx] - 0.265)}]
+    set nx2 [expr {max($nx2, [gv $d cx] + [gv $d hx] + 0.265)}]
+}
+r nwell $nx1 [expr {$yJ - $hyj - 0.265}] $nx2 [expr {$yP + $hyp + 0.265}]
+
+# ---- M3 (cascode): drain x above, source a below
+band M3 d t
+band M3 s b
+gates M3
+foreach x $xv {v2 $x $yx}
+set ya3 [yband M3 b]
+
+# ---- M2 (follower) in its own p-well: drain vdd above, source lx below
+set x2r [expr {[gv M2 cx] + [gv M2 hx]}]
+set xd2 [q [expr {$x2r + 0.7}]]
+band M2 d t {} [expr {$xd2 + 0.2}]
+band M2 s b {} [expr {$xlx + 0.2}]
+gbar M2 t; gbar M2 b; dummies M2
+# gate: both bars joined, and x from M3's drain strap
+set xg2 [gv M2 cx]
+gatetap M2 t $xg2; gatetap M2 b $xg2
+m3v $xg2 [expr {min([ypad M2 b], $yx - .2)}] [expr {max([ypad M2 t], $yx + .2)}]
+r m3 [lindex $xv end] [expr {$yx-.2}] $xg2 [expr {$yx+.2}]
+# source strap to the p-well ring at both ends
+foreach j [list 0 [gv M2 n]] {
+    set x [col M2 $j]
+    r m2 [expr {$x-.13}] [yring M2 b] [expr {$x+.13}] [yband M2 b]
+    v1 $x [yring M2 b]
+}
+v2 $xlx [yband M2 b]
+# deep n-well with its n-well ring (vdd); m1 on the ring where the drain rises
+set dx1 [expr {[gv M2 cx] - [gv M2 hx] - $DNM}]; set dx2 [expr {$x2r + $DNM}]
+set dy1 [expr {[gv M2 cy] - [gv M2 hy] - $DNM}]; set dy2 [expr {[gv M2 cy] + [gv M2 hy] + $DNM}]
+box values [q $dx1]um [q $dy1]um [q $dx2]um [q $dy2]um
+sky130::deep_nwell_draw
+set ydr [expr {$dy2 + 0.03}]
+r mcon [expr {$xd2-.085}] [expr {$ydr-.085}] [expr {$xd2+.085}] [expr {$ydr+.085}]
+set yd2 [yband M2 t]
+v2 $xd2 $yd2; v12 $xd2 $ydr
+m3v $xd2 $yd2 $yc_vdd; v2 $xd2 $yc_vdd; reach c_vdd $xd2
+
+# ---- M1 (transconductor): drain a above, source vss below
+band M1 d t
+band M1 s b
+gbar M1 t; gbar M1 b; dummies M1
+set ya1 [yband M1 t]
+set ys1 [yband M1 b]
+# a: short verticals from M1's drain strap to M3's source strap
+set alink [slots $xl $xr 2.5]
+foreach x $alink {v2 $x $ya1; v2 $x $ya3; m3v $x $ya1 $ya3}
+# M3's guard ring onto M1's (both vss), in strips narrower than wide metal
+foreach x [slots [expr {[gv M3 cx] - [gv M3 hx] + 0.8}] [expr {[gv M3 cx] + [gv M3 hx] - 0.8}] 2.5] {
+    r m1 [expr {$x-.5}] [yring M1 t] [expr {$x+.5}] [yring M3 b]
+}
+# gate (lx): m2 rail on the bottom bar out to the lx vertical; m3 jumpers
+# to the top bar
+lassign [xgates M1] gx1 gx2
+set yg1 [ypad M1 b]
+r m2 $gx1 [expr {$yg1-.15}] [expr {$xlx+.2}] [expr {$yg1+.15}]
+foreach x [slots [expr {$gx1+.2}] [expr {$gx2-.2}] 2.0] {
+    r via1 [expr {$x-.13}] [expr {$yg1-.13}] [expr {$x+.13}] [expr {$yg1+.13}]
+}
+v2 $xlx $yg1
+set jump [slots [expr {$gx1+1}] [expr {$gx2-1}] 7.0 $alink 1.2]
+foreach x $jump {gatetap M1 t $x; gatetap M1 b $x; m3v $x $yg1 [ypad M1 t]}
+
+# ---- Row C: MVC MN2D MJ2 (source left column, drain right)
+set cdrop {}
+foreach {d net} {MVC b_vc MN2D b_n2 MJ2 b_n2f} {
+    set xs [col $d 0]; set xdd [col $d 1]; set cy [gv $d cy]
+    gates $d
+    # source down to the vss rail, tapping the guard ring on the way
+    v1 $xs $cy
+    r m2 [expr {$xs-.13}] [expr {$yvss-.6}] [expr {$xs+.13}] $cy
+    v1 $xs [yring $d b]
+    # its ring onto M1's
+    r m1 [expr {[gv $d cx] - [gv $d hx] + 0.2}] [expr {[yring $d t] - .115}] \
+        [expr {[gv $d cx] + [gv $d hx] - 0.2}] [expr {[yring M1 b] + .115}]
+    if {$d eq "MJ2"} {
+        # drain lx up to M1's gate rail; gate n2f down from the bottom pad
+        v1 $xdd $cy
+        r m2 [expr {$xdd-.13}] $cy [expr {$xdd+.13}] $yg1
+        totrack $net [fin $d 0] [ypad $d b] m1
+        lappend cdrop [fin $d 0]
+    } else {
+        # diode: drain to the top gate pad, then down to its track
+        r m1 [expr {[fin $d 0] + 0.4}] [expr {$cy + [gv $d wf]/2.0 - 0.2}] \
+            [expr {$xdd + .115}] [expr {[ypad $d t] + .115}]
+        totrack $net $xdd $cy m1
+        lappend cdrop $xdd
+    }
+}
+# M1 source: verticals down to the vss rail
+set vssl [slots [expr {$gx1+.5}] [expr {$gx2-.5}] 2.5 [concat $jump $cdrop] 1.2]
+foreach x $vssl {v2 $x $ys1; m3v $x $yvss $ys1; v2 $x $yvss}
+# M1 guard ring to the rail where no row-C device sits below
+set xcr [expr {[gv MJ2 cx] + [gv MJ2 hx] + 0.6}]
+foreach x [slots $xcr [expr {$gx2-.5}] 3.0 $vssl 0.6] {
+    v1 $x [yring M1 b]
+    r m2 [expr {$x-.13}] $yvss [expr {$x+.13}] [yring M1 b]
+}
+
+# ---- Side verticals (left of the core): n2 and vc join top and bottom tracks
+v2 $xs_n2 $yt_n2t; v2 $xs_n2 $yt_n2; m3v $xs_n2 $yt_n2 $yt_n2t
+reach t_n2 $xs_n2; reach b_n2 $xs_n2
+v2 $xs_vc $yt_vct; v2 $xs_vc $yc_vc; v2 $xs_vc $yt_vc; m3v $xs_vc $yt_vc $yt_vct
+reach t_vc $xs_vc; reach c_vc $xs_vc; reach b_vc $xs_vc
+
+# ---- Resistors: ends to their tracks, guard ring to its supply
+foreach {d ta tb} {RF1 t_pg t_ib RF2 b_n2f b_n2} {
+    totrack $ta [expr {[gv $d cx] - [gv $d term]}] [gv $d cy] m1
+    totrack $tb [expr {[gv $d cx] + [gv $d term]}] [gv $d cy] m1
+}
+# (1.5 um in from the resistors' left ends, where CF1 and CF2 meet the
+# same supplies)
+set xcs [expr {max([gv RF1 cx] - [gv RF1 term], [gv RF2 cx] - [gv RF2 term]) + 1.5}]
+totrack t_vdd $xcs [expr {$yrf1 - [gv RF1 hy]}] m1
+v12 $xcs [expr {$yrf2 + [gv RF2 hy]}]; m3v $xcs [expr {$yrf2 + [gv RF2 hy]}] $yvss
+
+# ---- MIM caps. Top plate (m4) out past the bottom plate to a via3.
+# CF1: top pg, bottom vdd
+lassign [top CF1] x y hx hy
+set yo [expr {[gv CF1 cy] + [gv CF1 hy] + 1.5}]
+r m4 [expr {$x-.5}] $y [expr {$x+.5}] [expr {$yo+.2}]
+v3 $x $yo; m3v $x $yo $yt_pg; v2 $x $yt_pg; reach t_pg $x
+r m3 [expr {$xcs-.5}] [expr {[gv CF1 cy] + [gv CF1 hy] - 0.5}] [expr {$xcs+.5}] [expr {$yt_vdd+.2}]
+# CF2: top n2f, bottom vss
+lassign [top CF2] x y hx hy
+set yo [expr {[gv CF2 cy] - [gv CF2 hy] - 1.5}]
+r m4 [expr {$x-.5}] [expr {$yo-.2}] [expr {$x+.5}] $y
+v3 $x $yo; m3v $x $yt_n2f $yo; v2 $x $yt_n2f; reach b_n2f $x
+r m3 [expr {$xcs-.5}] [expr {$yvss-.2}] [expr {$xcs+.5}] [expr {[gv CF2 cy] - [gv CF2 hy] + 0.5}]
+v2 $xcs $yvss
+# CVC: top vc up to the top track, bottom vss down an m2 line to the rail
+lassign [top CVC] x y hx hy
+set yo [expr {[gv CVC cy] + [gv CVC hy] + 1.5}]
+r m4 [expr {$x-.5}] $y [expr {$x+.5}] [expr {$yo+.2}]
+v3 $x $yo; m3v $x $yo $yt_vct; v2 $x $yt_vct; reach t_vc $x
+# (via2 on a bottom plate beside its capm, not under it)
+set x [expr {[gv CVC cx] + [gv CVC w]/2.0 + 0.1}]
+set y [expr {[gv CVC cy] - [gv CVC hy] + 0.5}]
+v2 $x $y; r m2 [expr {$x-.2}] [expr {$yvss-.6}] [expr {$x+.2}] $y
+# CT: top lx left to the lx vertical, bottom vss down to the rail
+lassign [top CT] x y hx hy
+r m4 $xlx [expr {$y-.5}] $x [expr {$y+.5}]
+v3 $xlx $y
+set x [gv CT cx]
+r m3 [expr {$x-.5}] $yvss [expr {$x+.5}] [expr {[gv CT cy] - [gv CT hy] + 0.5}]
+v2 $x $yvss
+# CC: bottom plate (lx) onto the lx vertical; top plate is the tank port
+r m3 $xlx [expr {[gv CC cy]-1}] [expr {[gv CC cx] - [gv CC hx] + 0.5}] [expr {[gv CC cy]+1}]
+# lx vertical over every attachment
+set ys [list $yg1 [yband M2 b] [gv CT cy] [expr {[gv CC cy]-1}] [expr {[gv CC cy]+1}]]
+m3v $xlx [expr {[tcl::mathfunc::min {*}$ys] - .2}] [expr {[tcl::mathfunc::max {*}$ys] + .2}]
+
+# ---- Tracks and the vss rail
+foreach t [array names TR] {
+    lassign $TR($t) y xs
+    m2h $y [expr {[tcl::mathfunc::min {*}$xs] - .3}] [expr {[tcl::mathfunc::max {*}$xs] + .3}]
+}
+r m2 [expr {[gv CF2 cx] - [gv CF2 hx]}] [expr {$yvss-.6}] [expr {[gv CVC cx] + [gv CVC w]/2.0 + 0.3}] [expr {$yvss+.6}]
+
+# ---- Ports, labelled on metal in the top cell, clear of vias
+proc pin {name layer x y} {
+    box values [q [expr {$x-.1}]]um [q [expr {$y-.1}]]um [q [expr {$x+.1}]]um [q [expr {$y+.1}]]um
+    label $name c $layer
+    port make
+}
+proc between {t} {
+    global TR
+    set xs [lsort -real [lindex $TR($t) 1]]
+    expr {([lindex $xs 0] + [lindex $xs 1])/2.0}
+}
+pin vdd metal2 [between t_vdd] $yt_vdd
+pin ibias metal2 [between t_ib] $yt_ib
+pin vss metal2 [expr {([gv CF2 cx] - [gv CF2 hx] + $xcs - .5)/2.0}] $yvss
+pin lx metal3 $xlx [expr {($yg1 + [yband M2 b])/2.0}]
+pin tank metal4 [lindex [top CC] 0] [gv CC cy]
+
+select top cell
+gds write build/layout/active_inductor.gds
+quit -noprompt
