@@ -66,7 +66,7 @@ xload rf_out lo 0 0 mixer_load
 * figure it serves compares it with its own no-pad copy. The trim pins are
 * gates, held by the trim sources. No wire loads of the top cell here.
 .subckt ai_test vdd tank t0 t1 t2 t3 t4 t5
-xb vdd 0 vdd ib_dac vdd bias
+xb vdd 0 vdd ib_dac vdd vdd bias
 xd vdd 0 ib_dac t0 t1 t2 t3 t4 t5 idac trim_dac
 xa vdd 0 tank lx idac active_inductor
 .ends

@@ -3,17 +3,19 @@ Sontank start-up: the beta-multiplier bias after a slow supply ramp, loaded by i
 * current that the ib_cg output (XMOCG, a 1:1 PMOS mirror copy of the beta
 * multiplier's reference branch) sources into an nfet diode at the end of the
 * run (mean over 290-300 us). ib_dac drives the trim DAC as in the amplifier,
-* ib_buf an nfet diode; the DAC's idac is held by a pfet diode to vdd like the
+* ib_buf and ib_bst nfet diodes; the DAC's idac is held by a pfet diode to vdd like the
 * active inductor's bias input. Every load here is a bench part.
 
 Vdd vdd 0 PWL(0 0 200u {vdd} 300u {vdd})
-xbias vdd 0 ib_cg ib_dac ib_buf bias
+xbias vdd 0 ib_cg ib_dac ib_buf ib_bst bias
 
-* ib_cg and ib_buf: 0 V ammeters into nfet diodes like the consumers' (about 0.7 V at 20 uA)
+* ib_cg, ib_buf and ib_bst: 0 V ammeters into nfet diodes like the consumers' (about 0.7 V at 20 uA)
 Vacg ib_cg lcg 0
 XLCG lcg lcg 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 Vabuf ib_buf lbuf 0
 XLBUF lbuf lbuf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Vabst ib_bst lbst 0
+XLBST lbst lbst 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * ib_dac into the trim DAC at code 0, trim pins held low through 1 kohm
 Vtrim tlo 0 0

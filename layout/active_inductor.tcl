@@ -4,9 +4,11 @@
 # writes build/layout/active_inductor.gds.
 #
 # Floor plan, bottom to top: RF2; bottom tracks (vc n2 n2f vss); MVC MN2D MJ2
-# under M1; M1; M3 with M2 (deep n-well) on its right; channel (vdd vc);
-# MJ1 rows; MPU2 MPU3 MP0; top tracks (vdd pg n2 vc ibias); RF1. CF1 CF2
-# on the left; CT CC CVC on the right, CT and CC on the lx vertical.
+# under M1; M1; M3 with M2 (deep n-well) on its right; channel (vc); tau
+# row: CPT over M3, x's verticals through its bottom plate, and RTAU over
+# M2, its xg end on M2's gate vertical; MJ1 rows; MPU2 MPU3 MP0; top tracks
+# (vdd pg n2 vc ibias); RF1. CF1 CF2 on the left; CT CC CVC on the right,
+# CT and CC on the lx vertical.
 # Metal: m1 in devices, m2 across (straps, tracks), m3 up and down, m4 to
 # the MIM top plates.
 
@@ -14,25 +16,27 @@
 set S(M1)   {w 300 l 0.15 nf 60 type nfet_01v8_lvt}
 set S(M3)   {w 80  l 0.5  nf 16 type nfet_01v8}
 set S(M2)   {w 10  l 0.15 nf 2  type nfet_01v8_lvt}
-set S(MJ1)  {w 816 l 2    nf 96 type pfet_01v8_lvt}
-set S(MP0)  {w 68  l 2    nf 8  type pfet_01v8_lvt}
-set S(MPU2) {w 34  l 2    nf 4  type pfet_01v8_lvt}
-set S(MPU3) {w 17  l 2    nf 2  type pfet_01v8_lvt}
+set S(MJ1)  {w 408 l 1    nf 48 type pfet_01v8_lvt}
+set S(MP0)  {w 34  l 1    nf 4  type pfet_01v8_lvt}
+set S(MPU2) {w 17  l 1    nf 2  type pfet_01v8_lvt}
+set S(MPU3) {w 8.5 l 1    nf 1  type pfet_01v8_lvt}
 set S(MN2D) {w 2   l 2    nf 1  type nfet_01v8}
-set S(MJ2)  {w 3   l 2    nf 1  type nfet_01v8}
+set S(MJ2)  {w 2   l 2    nf 1  type nfet_01v8}
 set S(MVC)  {w 0.5 l 2    nf 1  type nfet_01v8}
 # cap_mim_m3_1 W L (um)
 set C(CF1) {31 31}
 set C(CVC) {31 31}
 set C(CF2) {31 31}
-set C(CT)  {17 17}
-set C(CC)  {12 12}
-# res_high_po 0.35 um wide, L (um)
-set R(RF1) 98
-set R(RF2) 98
+set C(CT)  {12 12}
+set C(CC)  {30 30}
+set C(CPT) {14 14}
+# res_high_po W L (um)
+set R(RF1)  {0.35 98}
+set R(RF2)  {0.35 98}
+set R(RTAU) {5.73 2}
 
 # ---- Layout choices
-set J1ROWS 4     ;# MJ1 in rows of nf/J1ROWS fingers
+set J1ROWS 2     ;# MJ1 in rows of nf/J1ROWS fingers
 set DUM 1        ;# dummy fingers at each end of M1 and M2
 set BAND 0.6     ;# strap height over the fingers: the strap couples to the
                  ;# gates and the other terminal's contacts under it
@@ -226,15 +230,19 @@ proc top {name} {
     list [expr {[gv $name cx] + [gv $name tx]}] [gv $name cy] \
         [expr {[gv $name w]/2.0 - .3}] [expr {[gv $name l]/2.0 - .3}]
 }
-proc res {name l {nwell 0}} {
+proc res {name wl {nwell 0}} {
     global G
-    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    lassign $wl w l
+    # the kit draws each width as its own device: 0.35 -> res_high_po_0p35
+    set type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set p [sky130::${type}_defaults]
     dict set p l $l; dict set p viagl 100; dict set p viagr 100; dict set p n_guard $nwell
     spot
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$p
+    magic::gencell sky130::$type $name {*}$p
     select cell $name; clockwise 90; select clear
     lassign [fixed $name] x1 y1 x2 y2
-    # lying along x: terminals at +-(l/2 + 1), guard sides at +-hx in y
+    # lying along x: terminals at +-(l/2 + 1) (0.35 and 1.41 wide alike),
+    # guard sides at +-hy in y
     set G($name) [dict create l $l hy $x2 hl $y2 term [expr {$l/2.0 + 1.0}] cx 0 cy 0]
 }
 
@@ -253,8 +261,10 @@ mos M1 $S(M1) $DUM
 mos M2 $S(M2) $DUM
 foreach c {CF1 CF2} {cap $c $C($c) 1}
 foreach c {CT CC CVC} {cap $c $C($c)}
+cap CPT $C(CPT) 1
 res RF1 $R(RF1) 1
 res RF2 $R(RF2)
+res RTAU $R(RTAU)
 
 # ---- Columns (x)
 set capw 0; foreach c {CF1 CF2} {set capw [expr {max($capw, [gv $c hx])}]}
@@ -279,11 +289,14 @@ set yC [q [expr {$yvss + 0.6 + 1.0 + $hyc}]]
 set yB [q [expr {$yC + $hyc + 0.6 + [gv M1 hy]}]]
 # M2's deep n-well reaches DNM past its ring, its n-well ring 0.4 more
 set yA [q [expr {$yB + [gv M1 hy] + max(0.6 + [gv M3 hy], 0.6 + 0.4 + $DNM + [gv M2 hy])}]]
-# channel: two tracks above the deep n-well, pfet n-well 4.5 um from it
-set yc_vdd [q [expr {$yA + max([gv M3 hy], [gv M2 hy] + $DNM) + 0.8}]]
-set yc_vc [expr {$yc_vdd + $TP}]
+# channel: the vc track above the deep n-well
+set yc_vc [q [expr {$yA + max([gv M3 hy], [gv M2 hy] + $DNM) + 0.8}]]
+# tau row (RTAU, CPT) above it, CPT's plate 1.2 um from other m3 (capm.2b,
+# 1.34 from its capm: capm.11) such as the track's via pads; J1 as far above
+# it, J1's n-well 4.5 um from the deep n-well
+set ytau [q [expr {$yc_vc + 1.5}]]
 set hyj [gv J1_0 hy]
-set yJ [q [expr {max($yc_vc + 0.8, $yA + [gv M2 hy] + $DNM + 4.5) + 0.27 + $hyj}]]
+set yJ [q [expr {max($ytau + 2*[gv CPT hy] + 1.5, $yA + [gv M2 hy] + $DNM + 4.5 + 0.27) + $hyj}]]
 for {set i 0} {$i < $J1ROWS} {incr i} {set yJ$i [q [expr {$yJ + $i*(2*$hyj + 0.6)}]]}
 set hyp 0; foreach d {MP0 MPU3 MPU2} {set hyp [expr {max($hyp, [gv $d hy])}]}
 set yP [q [expr {[set yJ[expr {$J1ROWS-1}]] + $hyj + 0.6 + $hyp}]]
@@ -308,6 +321,12 @@ foreach d {MPU2 MPU3 MP0} {
 put M3 $xc $yA
 set xm2 [q [expr {$xc + [gv M3 hx] + 1.0 + $DNM + 0.4 + [gv M2 hx]}]]
 put M2 $xm2 $yA
+set xd2 [q [expr {$xm2 + [gv M2 hx] + 0.7}]]   ;# M2 drain (vdd) vertical
+# RTAU's xg end right over M2's gate vertical; CPT to its left over M3, its
+# bottom plate 0.3 um clear of RTAU's guard ring
+put RTAU [q [expr {$xm2 - [gv RTAU term]}]] [q [expr {$ytau + [gv RTAU hy] + 0.3}]]
+put CPT [q [expr {[gv RTAU cx] - [gv RTAU hl] - 0.21 - 0.3 - [gv CPT hx]}]] \
+    [q [expr {$ytau + [gv CPT hy]}]]
 put M1 $xc $yB
 set x [expr {[col M1 0] - 0.5}]
 foreach d {MVC MN2D MJ2} {
@@ -329,6 +348,11 @@ proc need {cond msg} {if {![uplevel 1 [list expr $cond]]} {error "layout plan: $
 need {[gv CF1 cy] - [gv CF1 hy] > [gv CF2 cy] + [gv CF2 hy] + 1.59} "CF1 and CF2 overlap in the left column"
 need {[gv CVC cy] + [gv CVC hy] + 1.99 < $yt_vdd} "the right column reaches the top tracks"
 need {[gv MJ2 cx] + [gv MJ2 hx] < [gv M1 cx] + [gv M1 hx]} "MVC MN2D MJ2 are wider than M1"
+need {[gv CPT cx] - [gv CPT hx] > $xc - $corehw} "CPT reaches out of the core"
+need {[lindex [top CPT] 0] + [lindex [top CPT] 2] - 0.4 > [col M3 0] + 0.8} "CPT is not over M3"
+need {$xd2 < $xc + [gv J1_0 hx] - 0.5} "M2's drain vertical misses the J1 rows"
+need {[gv RTAU cx] + [gv RTAU term] + 0.5 < $xd2 - 0.2} "RTAU's xg end reaches M2's drain vertical"
+need {[gv RTAU cx] - [gv RTAU hl] + 0.4 < [gv M3 cx] + [gv M3 hx] - 0.1} "RTAU is not beside M3's ring"
 
 # ---- Track bookkeeping: m2 tracks drawn at the end over the x they serve
 proc track {name y} {global TR; set TR($name) [list $y {}]}
@@ -340,32 +364,43 @@ proc totrack {t x y l} {
     m3v $x $y [ty $t]; v2 $x [ty $t]; reach $t $x
 }
 foreach {t y} [list t_vdd $yt_vdd t_pg $yt_pg t_n2 $yt_n2t t_vc $yt_vct t_ib $yt_ib \
-    c_vdd $yc_vdd c_vc $yc_vc b_vc $yt_vc b_n2 $yt_n2 b_n2f $yt_n2f] {track $t $y}
+    c_vc $yc_vc b_vc $yt_vc b_n2 $yt_n2 b_n2f $yt_n2f] {track $t $y}
 
 # ---- PMOS: MJ1 rows and the mirror row (bands: source/vdd above, drain below)
 set pmos [list MPU2 MPU3 MP0]
 for {set i 0} {$i < $J1ROWS} {incr i} {lappend pmos J1_$i}
+# mirror row: drain and source verticals [op] um left and right of the
+# gate's (1.2, less on a one-finger device), each up to its top track; the
+# row's bands reach them
+proc op {d} {expr {min(1.2, [gv $d hx] - 0.45)}}
 foreach d $pmos {
-    band $d d b
-    band $d s t
+    set x1 {}; set x2 {}
+    if {[string match J1_* $d] == 0} {
+        set x1 [expr {min([col $d 0] - .2, [gv $d cx] - [op $d] - .2)}]
+        set x2 [expr {max([col $d [gv $d n]] + .2, [gv $d cx] + [op $d] + .2)}]
+    }
+    band $d d b $x1 $x2
+    band $d s t $x1 $x2
     gates $d
 }
 proc ydb {d} {yband $d b}
 proc ysb {d} {yband $d t}
-# mirror row: drain, gate and source each up to its top track
 set p0x {}
 foreach {d dn gn} {MPU2 t_n2 t_pg MPU3 t_vc t_pg MP0 t_ib t_ib} {
-    set x [gv $d cx]
-    totrack $dn [expr {$x-1.2}] [ydb $d] m2
+    set x [gv $d cx]; set o [op $d]
+    totrack $dn [expr {$x-$o}] [ydb $d] m2
     totrack $gn $x [ypad $d t] m1
-    totrack t_vdd [expr {$x+1.2}] [ysb $d] m2
-    ringtap $d t [expr {$x+1.2}]
-    lappend p0x [expr {$x-1.2}] $x [expr {$x+1.2}]
+    totrack t_vdd [expr {$x+$o}] [ysb $d] m2
+    ringtap $d t [expr {$x+$o}]
+    lappend p0x [expr {$x-$o}] $x [expr {$x+$o}]
 }
-# x: verticals over M3 from every MJ1 drain strap down to M3's drain strap
+# x: verticals over M3 from every MJ1 drain strap down to M3's drain strap,
+# through CPT's bottom plate (x) on the way, inside its top plate's span
 set yx [yband M3 t]   ;# M3 drain strap centre
 set xl [expr {[col M3 0] + 0.4}]; set xr [expr {[col M3 [gv M3 n]] - 0.4}]
-set xv [slots $xl $xr 4.0]
+lassign [top CPT] x y hx hy
+# two, at the span's ends: each crossing of J1 adds about 1 fF to x
+set xv [slots [expr {max($xl, $x - $hx + 0.2)}] [expr {min($xr, $x + $hx - 0.2)}] 100]
 set ytop J1_[expr {$J1ROWS-1}]
 foreach x $xv {
     m3v $x [ydb $ytop] $yx
@@ -381,13 +416,13 @@ foreach x $pgv {
     m3v $x [ypad J1_0 t] $yt_pg
     for {set i 0} {$i < $J1ROWS} {incr i} {gatetap J1_$i t $x}
 }
-# vdd: top track to channel track over all pfets, tapping sources and rings
+# vdd: top track down over all pfets to J1's bottom ring, tapping sources
+# and rings; M2's drain vertical (xd2) comes up to the top track the same way
 set vddv [slots [expr {$xc - [gv J1_0 hx] + 0.6}] [expr {$xc + [gv J1_0 hx] - 0.6}] 4.0 \
-    [concat $p0x $xv $pgv $m3g] 1.2]
-foreach x $vddv {
+    [concat $p0x $xv $pgv $m3g $xd2] 1.2]
+foreach x $vddv {m3v $x [yring J1_0 b] $yt_vdd}
+foreach x [concat $vddv $xd2] {
     v2 $x $yt_vdd; reach t_vdd $x
-    v2 $x $yc_vdd; reach c_vdd $x
-    m3v $x $yc_vdd $yt_vdd
     foreach d $pmos {
         if {abs($x - [gv $d cx]) > [gv $d hx] - 0.5} continue
         v2 $x [ysb $d]; ringtap $d t $x; ringtap $d b $x
@@ -410,15 +445,13 @@ set ya3 [yband M3 b]
 
 # ---- M2 (follower) in its own p-well: drain vdd above, source lx below
 set x2r [expr {[gv M2 cx] + [gv M2 hx]}]
-set xd2 [q [expr {$x2r + 0.7}]]
 band M2 d t {} [expr {$xd2 + 0.2}]
 band M2 s b {} [expr {$xlx + 0.2}]
 gbar M2 t; gbar M2 b; dummies M2
-# gate: both bars joined, and x from M3's drain strap
+# gate (xg): both bars joined, and up to RTAU's xg end
 set xg2 [gv M2 cx]
 gatetap M2 t $xg2; gatetap M2 b $xg2
-m3v $xg2 [expr {min([ypad M2 b], $yx - .2)}] [expr {max([ypad M2 t], $yx + .2)}]
-r m3 [lindex $xv end] [expr {$yx-.2}] $xg2 [expr {$yx+.2}]
+m3v $xg2 [ypad M2 b] [gv RTAU cy]
 # source strap to the p-well ring at both ends
 foreach j [list 0 [gv M2 n]] {
     set x [col M2 $j]
@@ -435,7 +468,21 @@ set ydr [expr {$dy2 + 0.03}]
 r mcon [expr {$xd2-.085}] [expr {$ydr-.085}] [expr {$xd2+.085}] [expr {$ydr+.085}]
 set yd2 [yband M2 t]
 v2 $xd2 $yd2; v12 $xd2 $ydr
-m3v $xd2 $yd2 $yc_vdd; v2 $xd2 $yc_vdd; reach c_vdd $xd2
+m3v $xd2 $yd2 $yt_vdd
+
+# ---- Tau row: RTAU and CPT between x and xg
+set yrt [gv RTAU cy]
+set xrx [expr {[gv RTAU cx] - [gv RTAU term]}]   ;# x end
+set xrg [expr {[gv RTAU cx] + [gv RTAU term]}]   ;# xg end, over M2's gate
+# x: an m3 strip from CPT's bottom plate to RTAU's x end
+v12 $xrx $yrt
+r m3 [expr {[gv CPT cx] + [gv CPT hx] - 0.5}] [expr {$yrt-.2}] $xrx [expr {$yrt+.2}]
+# xg: RTAU's xg end (with M2's gate vertical) up to m4, on to CPT's top plate
+v12 $xrg $yrt; v3 $xrg $yrt
+r m4 [lindex [top CPT] 0] [expr {$yrt-.3}] [expr {$xrg+.2}] [expr {$yrt+.3}]
+# RTAU's guard ring (body, vss) down onto M3's ring in m1
+r m1 [expr {[gv RTAU cx] - [gv RTAU hl] + 0.1}] [yring M3 t] \
+    [expr {[gv M3 cx] + [gv M3 hx] - 0.1}] [expr {$yrt - [gv RTAU hy]}]
 
 # ---- M1 (transconductor): drain a above, source vss below
 band M1 d t

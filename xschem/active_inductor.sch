@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP0 W=68 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP0 W=34 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {reference diode for the DAC current (B+code) uA: lvt so ibias sits near 1.0 V, inside the DAC switches room; L 2 as J1} 160 -20 0 0 0.2 0.2 {}
+T {reference diode for the DAC current (B+code) uA: lvt so ibias sits near 1.0 V, inside the DAC switches room; L 1 as J1 (mirror devices share L)} 160 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=RF1 W=0.35 L=98 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 130 2 0 {name=l6 sig_type=std_logic lab=ibias}
@@ -23,7 +23,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CF1 model=cap_mim_m3_1 W=31 L=
 C {devices/lab_pin.sym} 0 290 2 0 {name=l8 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 0 350 2 0 {name=l9 sig_type=std_logic lab=vdd}
 T {gate filter cap, 2 pF to vdd so the gate follows supply noise with the sources} 160 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MJ1 W=816 L=2 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MJ1 W=408 L=1 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 20 450 2 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 510 2 0 {name=l11 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l12 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 480 2 0 {name=l13 sig_type=std_logic lab=vdd}
-T {J1: 12 x MP0, ~0.87 mA at code 32; L 2 keeps gds ~50 uS at Vsd 0.6 V (G_X, Q_s); its Cgd and Cdb are most of C_X} 160 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MPU2 W=34 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {J1: 12 x MP0, ~0.8 mA at code 21; L 1 halves its drain and contact capacitance on X against L 2 (extracted, most of C_X), gds ~0.12 mS} 160 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MPU2 W=17 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -59,7 +59,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=CF2 model=cap_mim_m3_1 W=31 L
 C {devices/lab_pin.sym} 0 1090 2 0 {name=l25 sig_type=std_logic lab=n2f}
 C {devices/lab_pin.sym} 0 1150 2 0 {name=l26 sig_type=std_logic lab=vss}
 T {J2 gate filter cap 2 pF to vss, where J2 source is} 160 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MJ2 W=3 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MJ2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,8 +67,8 @@ C {devices/lab_pin.sym} 20 1250 2 0 {name=l27 sig_type=std_logic lab=lx}
 C {devices/lab_pin.sym} 20 1310 2 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l29 sig_type=std_logic lab=n2f}
 C {devices/lab_pin.sym} 20 1280 2 0 {name=l30 sig_type=std_logic lab=vss}
-T {J2: 1.5 x MN2D, ~54 uA at code 32; sets M2 bias and so gm2} 160 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MPU3 W=17 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {J2: 1 x MN2D, ~33 uA at code 21; sets M2 bias and so gm2 (~0.65 mS): Q_p = 1/(w0 L gm2) and M2 noise both fall with it} 160 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MPU3 W=8.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,23 +114,19 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 290 2 0 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 350 2 0 {name=l50 sig_type=std_logic lab=lx}
-C {devices/lab_pin.sym} 1080 320 0 0 {name=l51 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1080 320 0 0 {name=l51 sig_type=std_logic lab=xg}
 C {devices/lab_pin.sym} 1120 320 2 0 {name=l52 sig_type=std_logic lab=lx}
-T {M2 follower: body on lx (isolated p-well) so Vgs2 stays low and X has room; gm2 ~1 mS at 54 uA} 1260 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 480 0 0 {name=CT model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {M2 follower: body on lx (isolated p-well) so Vgs2 stays low and X has room; gm2 ~0.65 mS at 33 uA, weak inversion; gate from X through RTAU} 1260 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 480 0 0 {name=CT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 450 2 0 {name=l53 sig_type=std_logic lab=lx}
 C {devices/lab_pin.sym} 1100 510 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {C_T 17x17 (~0.6 pF): with Cgs1 and the coupled tank side puts 915 MHz at code 26 at tt (trim bench), codes to spare both ways} 1260 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 640 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {C_T 12x12 (~0.3 pF): lx carries ~0.9 pF in all with Cgs1, the tank side and wiring; M1 and J1 noise grow as C_lx^2 (R3-1)} 1260 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 640 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 610 2 0 {name=l55 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 1100 670 2 0 {name=l56 sig_type=std_logic lab=lx}
-T {Cc 12x12 (~0.3 pF): carries the CG current to lx; the n = Cc/(Cc + C_lx) split steps R_D up by 1/n^2 so BW ~109 MHz at tt, at a 1/n^2 cost in noise at lx} 1260 620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 800 0 0 {name=CWX m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 770 2 0 {name=l57 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1100 830 2 0 {name=l58 sig_type=std_logic lab=vss}
-T {estimated wire load on X until drawn (a parasitic, not a device)} 1260 780 0 0 0.2 0.2 {}
+T {Cc 30x30 (~1.8 pF): n = v_lx/v_tank ~1, so the inductor noise at lx is not stepped up by 1/n^2 (R3-1); blocks the CG DC from lx (R3-9)} 1260 620 0 0 0.2 0.2 {}
 T {active_inductor: Thanachayanont-Payne cascode active inductor with its tank caps} -600 -400 0 0 0.35 0.35 {}
-T {Y(lx) = gm2 + gm1 gm2 / (G_X + jw C_X): L = C_X / (gm1 gm2), loss G_X / (gm1 gm2) and gm2 (body on lx, no gmb2).} -600 -360 0 0 0.22 0.22 {}
+T {Y(lx) = gm2 + gm1 gm2 / (G_X + jw C_X): L = C_X / (gm1 gm2), loss G_X / (gm1 gm2) and gm2 (body on lx, no gmb2). RTAU || CPT delays X on its way to M2 by tau: - w0^2 C_lx tau at resonance.} -600 -360 0 0 0.22 0.22 {}
 T {The trim DAC sinks (B + code) uA from MP0; J1, J2 and the cascode bias copy it, so gm1 gm2 and f0 follow the code.} -600 -335 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -500 -150 0 0 {name=p59 lab=vdd}
 C {devices/lab_pin.sym} -500 -150 2 0 {name=l60 sig_type=std_logic lab=vdd}
@@ -142,3 +138,12 @@ C {devices/iopin.sym} -500 -60 0 0 {name=p65 lab=lx}
 C {devices/lab_pin.sym} -500 -60 2 0 {name=l66 sig_type=std_logic lab=lx}
 C {devices/iopin.sym} -500 -30 0 0 {name=p67 lab=ibias}
 C {devices/lab_pin.sym} -500 -30 2 0 {name=l68 sig_type=std_logic lab=ibias}
+C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=RTAU W=5.73 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l1001 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2200 -30 2 0 {name=l1002 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2200 30 2 0 {name=l1003 sig_type=std_logic lab=xg}
+T {RTAU ~0.18 kohm X to the M2 gate: with the M2 gate capacitance a small fixed lag, a negative conductance -w0^2 C_lx tau at lx that takes back part of the losses (R3-2); larger values ring at code 63 at ff_cold (extracted)} 2360 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 160 0 0 {name=CPT model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 130 2 0 {name=l1004 sig_type=std_logic lab=xg}
+C {devices/lab_pin.sym} 2200 190 2 0 {name=l1005 sig_type=std_logic lab=x}
+T {CPT 14x14 (~0.4 pF) across RTAU: the lag turns to a lead above ~2 GHz, so code 63 (1.3-1.7 GHz) keeps a positive loss and does not ring (R3-13)} 2360 140 0 0 0.2 0.2 {}

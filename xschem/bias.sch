@@ -156,3 +156,13 @@ C {devices/lab_pin.sym} 1580 650 0 0 {name=l58 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 1620 650 0 1 {name=l59 sig_type=std_logic lab=vss}
 T {XMS3 nfet 1/0.5: start-up injector, pulls pg to vss while sd is high;
 source on vss (not n1) so it can't clamp pg to n1 in a low state} 1670 610 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MOBST W=24 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 -130 0 1 {name=l917 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 -70 0 1 {name=l918 sig_type=std_logic lab=ib_bst}
+C {devices/lab_pin.sym} 1980 -100 0 0 {name=l919 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2020 -100 0 1 {name=l920 sig_type=std_logic lab=vdd}
+T {XMOBST pfet 24/2: ib_bst output (the booster of cg_input), 1:1} 2070 -140 0 0 0.18 0.18 {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=ib_bst}

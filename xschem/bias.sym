@@ -26,6 +26,8 @@ T {vss} -75 14 0 0 0.2 0.2 {}
 T {ib_cg} -75 34 0 0 0.2 0.2 {}
 T {ib_dac} 75 -6 0 1 0.2 0.2 {}
 T {ib_buf} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=ib_bst dir=inout}
+T {ib_bst} 75 34 0 1 0.2 0.2 {}
 T {@symname} -40 65 0 0 0.25 0.25 {}
 T {@name} -80 -40 0 0 0.2 0.2 {}
-T {constant-gm bias, three 20 uA outputs} -80 80 0 0 0.15 0.15 {}
+T {constant-gm bias, four 20 uA outputs} -80 80 0 0 0.15 0.15 {}

@@ -5,26 +5,26 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MCG W=200 L=0.15 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MCG W=80 L=0.25 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=cd}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l2 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {common gate: gm+gmb ~17.5 mS at ~0.8 mA in weak inversion, so R_B || 1/(gm+gmb) = 50 ohm} 160 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=RB W=5.73 L=5.9 model=res_high_po spiceprefix=X mult=1}
+T {common gate, gm-boosted: gm ~5.7 mS at ~0.32 mA (16 x MR); gm (1 + A) + gmb ~ 20 mS matches 50 ohm with A ~2.3 at 915 MHz; drain to the cascode MCC} 160 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=RB W=1.41 L=1.86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 130 2 0 {name=l6 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} 0 190 2 0 {name=l7 sig_type=std_logic lab=vss}
-T {R_B ~400 ohm to vss: carries the CG current, rf_in ~0.32 V; most source current enters MCG} 160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RD W=2.85 L=7.6 model=res_high_po spiceprefix=X mult=1}
+T {R_B ~0.7 kohm to vss (RBR / 16): carries the CG current, rf_in ~0.23 V (room for the cascode); takes ~7 % of the source current} 160 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RD W=1.41 L=7.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 290 2 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 350 2 0 {name=l10 sig_type=std_logic lab=tank}
-T {R_D ~1 kohm DC load, tank ~1.0 V; reaches lx through Cc, scaled by n^2} 160 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MR W=5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {R_D ~2 kohm DC load, tank ~1.15 V: the CG carries 1/(1 + A) of a plain CG current, so R_D is ~(1 + A) times larger at the same drop; loads lx through the large Cc at n ~1 (0.5 mS)} 160 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MR W=5 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,32 +32,19 @@ C {devices/lab_pin.sym} 20 450 2 0 {name=l11 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 510 2 0 {name=l12 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l13 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 480 2 0 {name=l14 sig_type=std_logic lab=vss}
-T {replica of MCG at 1/40: diode on ibias (~20 uA)} 160 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RBR W=0.35 L=15.1 model=res_high_po spiceprefix=X mult=1}
+T {replica of MCG at 1/16 (same L): diode on ibias (~20 uA)} 160 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RBR W=0.35 L=10.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 610 2 0 {name=l16 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 0 670 2 0 {name=l17 sig_type=std_logic lab=vss}
-T {replica R_B: 40 x R_B (16 kohm), so the gate tracks R_B and Vgs} 160 620 0 0 0.2 0.2 {}
+T {replica R_B: 16 x R_B (~11 kohm), so the gate tracks R_B and Vgs} 160 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RG W=0.35 L=98 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 770 2 0 {name=l19 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 0 830 2 0 {name=l20 sig_type=std_logic lab=g}
-T {gate feed ~100 kohm: with CG filters the replica noise} 160 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=CG1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 930 2 0 {name=l21 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 0 990 2 0 {name=l22 sig_type=std_logic lab=vss}
-T {gate decoupling ~5 pF MIM: the common gate is AC ground at 915 MHz} 160 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MCD W=60 L=4 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1090 2 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1150 2 0 {name=l24 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 1120 0 0 {name=l25 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 20 1120 2 0 {name=l26 sig_type=std_logic lab=vss}
-T {gate decoupling ~2 pF more as MOS capacitance} 160 1100 0 0 0.2 0.2 {}
+T {gate feed ~90 kohm from the replica: the booster drives g through CBO at RF} 160 780 0 0 0.2 0.2 {}
 T {cg_input: common-gate input stage, broadband 50 ohm match} -600 -400 0 0 0.35 0.35 {}
-T {Rin = R_B || 1/(gm+gmb) = 50 ohm. The gate comes from a 1/40 replica on ibias with its own 40 x R_B.} -600 -360 0 0 0.22 0.22 {}
+T {Rin = R_B || 1/(gm (1 + A) + gmb) = 50 ohm, A the booster gain from rf_in to the gate (R3-10). The gate DC comes from a 1/16 replica on ibias with its own 16 x R_B; the booster MB (bias from ibst) drives the gate at RF.} -600 -360 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -500 -150 0 0 {name=p27 lab=vdd}
 C {devices/lab_pin.sym} -500 -150 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} -500 -120 0 0 {name=p29 lab=vss}
@@ -68,3 +55,69 @@ C {devices/iopin.sym} -500 -60 0 0 {name=p33 lab=tank}
 C {devices/lab_pin.sym} -500 -60 2 0 {name=l34 sig_type=std_logic lab=tank}
 C {devices/iopin.sym} -500 -30 0 0 {name=p35 lab=ibias}
 C {devices/lab_pin.sym} -500 -30 2 0 {name=l36 sig_type=std_logic lab=ibias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=MBD W=4 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 -30 2 0 {name=l1001 sig_type=std_logic lab=ibst}
+C {devices/lab_pin.sym} 1120 30 2 0 {name=l1002 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l1003 sig_type=std_logic lab=ibst}
+C {devices/lab_pin.sym} 1120 0 2 0 {name=l1004 sig_type=std_logic lab=vss}
+T {booster reference diode on ibst (~20 uA): MB is 45 x MBD, same L} 1260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 160 0 0 {name=RBG W=0.35 L=98 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 160 0 0 {name=l1005 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 130 2 0 {name=l1006 sig_type=std_logic lab=bg}
+C {devices/lab_pin.sym} 1100 190 2 0 {name=l1007 sig_type=std_logic lab=ibst}
+T {booster gate feed ~90 kohm from MBD: DC only, bg AC-coupled from rf_in by CBI} 1260 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 320 0 0 {name=CBI model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 290 2 0 {name=l1008 sig_type=std_logic lab=bg}
+C {devices/lab_pin.sym} 1100 350 2 0 {name=l1009 sig_type=std_logic lab=rf_in}
+T {CBI ~2 pF rf_in to the booster gate: 0.84 of rf_in reaches bg past MB input and Miller capacitance; bottom plate on rf_in (low impedance)} 1260 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 480 0 0 {name=MB W=270 L=0.25 nf=54 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 450 2 0 {name=l1010 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 1120 510 2 0 {name=l1011 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1080 480 0 0 {name=l1012 sig_type=std_logic lab=bg}
+C {devices/lab_pin.sym} 1120 480 2 0 {name=l1013 sig_type=std_logic lab=vss}
+T {booster (R3-10): common source from rf_in, gm_b ~19 mS at ~1.3 mA in weak/moderate inversion (45 x MBD): its input noise counts (A/(1+A))^2 / (gm_b Rs)} 1260 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 640 0 0 {name=RLB W=11.46 L=2.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 640 0 0 {name=l1014 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 610 2 0 {name=l1015 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 670 2 0 {name=l1016 sig_type=std_logic lab=bd}
+T {booster load ~150 ohm: A = gm_b R_LB ~2.8, ~2.1 at the CG gate at 915 MHz; same poly as the bias R_S, so A holds over corners} 1260 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 800 0 0 {name=CBO model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 770 2 0 {name=l1017 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 1100 830 2 0 {name=l1018 sig_type=std_logic lab=bd}
+T {CBO ~2 pF booster drain to the CG gate: large against the gate and its Cgd Miller load from the tank; bottom plate on bd (150 ohm)} 1260 780 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -500 0 0 0 {name=p37 lab=ibst}
+C {devices/lab_pin.sym} -500 0 2 0 {name=l38 sig_type=std_logic lab=ibst}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MCC W=80 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 -30 2 0 {name=l1001 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 2220 30 2 0 {name=l1002 sig_type=std_logic lab=cd}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l1003 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2220 0 2 0 {name=l1004 sig_type=std_logic lab=vss}
+T {cascode (R3-12): output resistance ~0.4 Mohm, so the tank impedance does not raise the input impedance (Zin = (1 + Z_tank/r_out)/gm_tot) and the tank does not reach the gate through Cgd} 2360 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 160 0 0 {name=RCT W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2180 160 0 0 {name=l1005 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2200 130 2 0 {name=l1006 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2200 190 2 0 {name=l1007 sig_type=std_logic lab=vcas}
+T {cascode gate divider, top ~37 kohm: vcas ~0.65 vdd (1.17 V at 1.8 V), cd ~0.6 V} 2360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 320 0 0 {name=RCB W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2180 320 0 0 {name=l1008 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2200 290 2 0 {name=l1009 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2200 350 2 0 {name=l1010 sig_type=std_logic lab=vss}
+T {cascode gate divider, bottom ~67 kohm (~17 uA through both)} 2360 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 480 0 0 {name=MCVC W=20 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 450 2 0 {name=l1011 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 510 2 0 {name=l1012 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 480 0 0 {name=l1013 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2220 480 2 0 {name=l1014 sig_type=std_logic lab=vss}
+T {cascode gate decoupling, MOS capacitor ~0.7 pF: the gate is AC ground at 915 MHz} 2360 460 0 0 0.2 0.2 {}

@@ -88,3 +88,5 @@ C {devices/iopin.sym} -500 90 0 0 {name=p57 lab=trim4}
 C {devices/lab_pin.sym} -500 90 2 0 {name=l58 sig_type=std_logic lab=trim4}
 C {devices/iopin.sym} -500 120 0 0 {name=p59 lab=trim5}
 C {devices/lab_pin.sym} -500 120 2 0 {name=l60 sig_type=std_logic lab=trim5}
+C {devices/lab_pin.sym} 100.0 40.0 2 0 {name=l901 sig_type=std_logic lab=ib_bst}
+C {devices/lab_pin.sym} 100.0 360.0 2 0 {name=l902 sig_type=std_logic lab=ib_bst}
