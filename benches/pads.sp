@@ -9,8 +9,8 @@ Sontank pads: S11 of the amplifier input and of an active-inductor test structur
 *   port 2 amp_open   the pad, DUT node open; also written as ai_open
 *   port 3 amp_short  the pad, DUT node to ground; also written as ai_short
 *   port 4 amp_intr   rf_in with no pad, packaged
-*   port 5 ai_dut     the AI test structure's tank pin through the pad
-*   port 6 ai_intr    the AI test structure's tank pin with no pad
+*   port 5 ai_dut     the AI test structure's lx through the pad
+*   port 6 ai_intr    the AI test structure's lx with no pad
 *   port 7 (no file)  rf_in with no pad, ideal supply: the reference of
 *                     supply_delta_db
 * The two structures sit behind one pad model, so one open and one short
@@ -22,6 +22,11 @@ Sontank pads: S11 of the amplifier input and of an active-inductor test structur
 * the change of |v(rf_out)/v(rf_in)| at 915 MHz and the change of the worst
 * S11 over 863-928 MHz, in dB, packaged (port 4) against ideal supply (port 7).
 * A short transient gives each of those two amplifiers' supply current (DR-4).
+* The on-chip vdd of port 4's amplifier is amp_pkg's last pin (vch4): its
+* swing against v(rf_in) at 915 MHz, and the on-chip supply impedance seen
+* from the core (bond wire, pad, damped bulk and RF decoupling, amplifier at
+* the code, rf_in on its port) from 10 MHz to 5 GHz, are printed as
+* information (DR-5: the wire's resonance stays damped and off the band).
 * Samples: each amplifier here is its own instance and so its own mismatch
 * draw; the code is the fixture's.
 .include build/xschem/sontank.spice
@@ -43,8 +48,9 @@ Rpad pad pin 2.1k
 .ends
 
 * the amplifier packaged: vsrc is the bench supply, lo the LO level of the
-* mixer load (a bench part, on the bench supply), t0..t5 the trim sources
-.subckt amp_pkg vsrc lo rf_in rf_out t0 t1 t2 t3 t4 t5
+* mixer load (a bench part, on the bench supply), t0..t5 the trim sources,
+* vdd the on-chip supply behind the bond wire
+.subckt amp_pkg vsrc lo rf_in rf_out t0 t1 t2 t3 t4 t5 vdd
 Lvdd vsrc vdd 1.4n
 Cvdd vdd 0 1.3p
 xp0 t0 trim0 bias_pad
@@ -57,30 +63,38 @@ xamp vdd 0 rf_in rf_out trim0 trim1 trim2 trim3 trim4 trim5 sontank
 xload rf_out lo 0 0 mixer_load
 .ends
 
-* Active-inductor test structure: active_inductor alone, its one port the
-* tank pin, biased as in the product by the bias and trim_dac blocks, so its
-* current is the trimmed amplifier's AI current at every corner (an ideal
-* current source would not follow the beta multiplier's corner). The unused
-* bias outputs ib_cg and ib_buf sit at vdd (their mirrors carry nothing).
-* vdd is ideal: the structure has none of the top cell's decoupling, and the
-* figure it serves compares it with its own no-pad copy. The trim pins are
-* gates, held by the trim sources. No wire loads of the top cell here.
-.subckt ai_test vdd tank t0 t1 t2 t3 t4 t5
+* Active-inductor test structure: active_inductor alone, its one port lx,
+* where the inductor is (M2's source, M1's gate, C_T). Its tank pin is tied
+* to vdd, an AC ground: Cc (MIM, no voltage coefficient) then sits from lx to
+* ground beside C_T, and lx sees the inductor with its own tank capacitance:
+* inductive from the bottom of the sweep up to the self-resonance, which is
+* the structure's f0 (at the tank pin, behind Cc, it was inductive only in a
+* narrow band under its SRF). Biased as in the
+* product by the bias and trim_dac blocks, so its current is the trimmed
+* amplifier's AI current at every corner (an ideal current source would not
+* follow the beta multiplier's corner). The unused bias outputs ib_cg and
+* ib_buf sit at vdd (their mirrors carry nothing). vdd is ideal: the
+* structure has none of the top cell's decoupling, and the figure it serves
+* compares it with its own no-pad copy. The trim pins are gates, held by the
+* trim sources. No wire loads of the top cell here.
+.subckt ai_test vdd lx t0 t1 t2 t3 t4 t5
 xb vdd 0 vdd ib_dac vdd bias
 xd vdd 0 ib_dac t0 t1 t2 t3 t4 t5 idac trim_dac
-xa vdd 0 tank lx idac active_inductor
+xa vdd 0 vdd lx idac active_inductor
 .ends
 
-* The ports in front of an amplifier's rf_in go through the VNA bias tee's DC
-* block (calibrated out at the probe: 1 mF, under 2e-7 ohm in the band; 1 F
-* loses precision in the sp solve) so the 50 ohm port does not load rf_in's
-* 0.3 V bias. The dummies carry no DC and need none (an open behind a DC
-* block would float); the AI's tank pin carries no DC (Cc), so its ports are
-* DC-coupled and hold it at 0 V.
+* The ports in front of an amplifier's rf_in and of the AI's lx go through
+* the VNA bias tee's DC block (calibrated out at the probe: 1 mF, under 2e-7
+* ohm in the band; 1 F loses precision in the sp solve) so the 50 ohm port
+* does not load rf_in's 0.3 V bias or lx's 0.6-0.7 V, which the AI's own loop
+* sets. The AI's blocks are 10 uF (under 5e-5 ohm from 0.4 GHz): with 1 mF in
+* front of the pad and lx, ngspice's transient below took 3 ps steps (2 ns in
+* 10 s at ss_cold; 100 uF and less ran at normal steps). The dummies carry
+* no DC and need none (an open behind a DC block would float).
 Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Cdc1 p1 q1 1m
 xg1 q1 d1 gsg_pad
-xpa vdd vdd d1 out_pa t0s t1s t2s t3s t4s t5s amp_pkg
+xpa vdd vdd d1 out_pa t0s t1s t2s t3s t4s t5s vch1 amp_pkg
 
 Vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 xg2 p2 d2 gsg_pad
@@ -91,14 +105,18 @@ xg3 p3 0 gsg_pad
 Vp4 p4 0 dc 0 ac 1 portnum 4 z0 50
 Cdc4 p4 in_pk 1m
 Vspk vspk 0 {vdd}
-xin vspk vdd in_pk out_pk t0s t1s t2s t3s t4s t5s amp_pkg
+xin vspk vdd in_pk out_pk t0s t1s t2s t3s t4s t5s vch4 amp_pkg
+* test current into the on-chip vdd for the supply impedance (ac 0 but there)
+Iz 0 vch4 dc 0 ac 0
 
 Vp5 p5 0 dc 0 ac 1 portnum 5 z0 50
-xg5 p5 d5 gsg_pad
+Cdc5 p5 q5 10u
+xg5 q5 d5 gsg_pad
 xaip vdd d5 t0s t1s t2s t3s t4s t5s ai_test
 
 Vp6 p6 0 dc 0 ac 1 portnum 6 z0 50
-xaii vdd p6 t0s t1s t2s t3s t4s t5s ai_test
+Cdc6 p6 q6 10u
+xaii vdd q6 t0s t1s t2s t3s t4s t5s ai_test
 
 * ideal supply: vdd straight from its own source, trim pins from the trim sources
 Vp7 p7 0 dc 0 ac 1 portnum 7 z0 50
@@ -151,7 +169,7 @@ else
 * the sp plot's vectors are not seen from the next analysis' plot
   set sd_s11 = "$&ds11w"
 * gain at 915 MHz (point 5 of 910-920 MHz in 1 MHz steps)
-  save in_pk out_pk in_id out_id
+  save in_pk out_pk in_id out_id vch4
   ac lin 11 910e6 920e6
   let fac = real(frequency)
   if abs(fac[5] - 915e6) > 1
@@ -163,12 +181,37 @@ else
     let g915_id = g_id[5]
     let dg915 = abs(g915_pk - g915_id)
     echo "pads: gain at 915 MHz: packaged $&g915_pk dB, ideal supply $&g915_id dB; change $&dg915 dB"
+    let vsw = abs(v(vch4) / v(in_pk))
+    let vsw915 = vsw[5]
+    echo "pads: on-chip vdd swing at 915 MHz, packaged: $&vsw915 times v(rf_in)"
     let supply_delta_db = $sd_s11
     if dg915 > supply_delta_db
       let supply_delta_db = dg915
     end
     print supply_delta_db
   end
+* on-chip supply impedance of the packaged amplifier (information, DR-5):
+* 1 A into its vdd, every port off
+  alter vp1 ac = 0
+  alter vp2 ac = 0
+  alter vp3 ac = 0
+  alter vp4 ac = 0
+  alter vp5 ac = 0
+  alter vp6 ac = 0
+  alter vp7 ac = 0
+  alter iz ac = 1
+  save vch4
+  ac dec 100 10e6 5e9
+  let zs = abs(v(vch4))
+  let fz = real(frequency)
+  let zs_pk = vecmax(zs)
+  let fz_pk = vecmax(fz * (zs ge zs_pk)) / 1e6
+  set sz_pk = "$&zs_pk"
+  set sz_fpk = "$&fz_pk"
+  ac lin 1 915e6 915e6
+  let zs915 = abs(v(vch4))
+  echo "pads: on-chip supply impedance, packaged: peak $sz_pk ohm at $sz_fpk MHz; $&zs915 ohm at 915 MHz"
+  alter iz ac = 0
 * supply current of the two (DR-4), from a transient, mean over 100-200 ns
   save vspk#branch vsid#branch
   option noinit

@@ -8,8 +8,8 @@ file of S_1_1 from its `sp` analysis (port 1 at the probe, 50 ohm):
                                              pad, the pad's open and short
                                              dummies, rf_in with no pad
     ai_dut   ai_open   ai_short   ai_intr    the active-inductor test structure
-                                             (one port at its tank node), the
-                                             same four
+                                             (one port at lx, its tank pin at
+                                             AC ground), the same four
 
 Each NAME.txt is converted to NAME.s1p in SIGNOFF_DIR (the record of the run)
 and read back with scikit-rf. The pad is fitted from each structure's own
@@ -19,7 +19,8 @@ printed as "name = number":
 
     s11_db            worst S11 863-928 MHz, amplifier, de-embedded (dB)
     s11_intr_db       the same on amp_intr (dB)
-    f0_deemb_err_pct  |SRF de-embedded - SRF intrinsic| / SRF intrinsic, AI (%)
+    f0_deemb_err_pct  |SRF de-embedded - SRF intrinsic| / SRF intrinsic, AI (%):
+                      the SRF at lx is the structure's resonance, f0
     ai_srf_{pad,deemb,intr,os}_mhz    AI self-resonance (MHz)
     ai_qmax_{pad,deemb,intr,os}       AI Qmax below its SRF where L > 0
     ai_lmax_{pad,deemb,intr}_nh       AI Lmax below its SRF (nH)
@@ -29,13 +30,16 @@ is an active circuit: where its Re Z goes negative Q is negative, and Qmax is
 the largest signed Q (sontank.oneport.qmax). The figures follow "RF PAD
 De-Embedding in CMOS Active Cascode Inductor Design", section 4, Table 1.
 
-The test structure's port is its tank pin, behind Cc: it is inductive only in
-a narrow band below its self-resonance, and as probed the pad's C1 can hide
-that band entirely (seen at ss_hot and ss_cold: Im Z < 0 at every point).
-Then the three as-probed figures ai_*_pad do not exist: a line says why and
-they are left out; every other figure is printed. Any other figure that
-cannot be made, and any missing or garbled file, exits non-zero with a
-message, and then no figure is printed.
+The test structure's port is lx, where the inductor is: it is inductive from
+the bottom of the sweep up to its self-resonance with its own tank
+capacitance (C_T, and Cc to the grounded tank pin); as probed, the pad's
+0.53 pF and 0.1 pF lower that resonance. Should the pad push the as-probed
+resonance out of the sweep (Im Z never crossing zero), the three as-probed
+figures ai_*_pad do not exist: a line says why and they are left out; every
+other figure is printed. (With the port at the tank pin, behind Cc, that
+happened at ss_hot and ss_cold.) Any other figure that cannot be made, and
+any missing or garbled file, exits non-zero with a message, and then no
+figure is printed.
 """
 
 import math

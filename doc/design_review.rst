@@ -4,7 +4,7 @@ Second design review: cases that held
 Three cases were raised by reading the plan (architecture.md) and the
 specification, before the first circuit was simulated. Each was then run on
 the first circuit (schematic, sky130A, ngspice 45); the project's own review
-table, docs/review.md, carries the run and result of each beside DR-1 to
+table, doc/review.md, carries the run and result of each beside DR-1 to
 DR-12. All three held.
 
 Case 1: M2's small bias makes the tank compress and detune at low level
@@ -36,7 +36,7 @@ by n^2 / R_D. The plan's noise budget took n = 1 and its bandwidth budget a
 small n: the two rows pull the split in opposite directions.
 
 Run: the noise bench (benches/noise.sp, per-device shares) and the trim bench
-over a grid of Cc and C_T at tt (docs/design_notes.md, "Noise against
+over a grid of Cc and C_T at tt (doc/design_notes.md, "Noise against
 bandwidth"): every split under 150 MHz of bandwidth is over 9.3 dB of noise
 figure, and 8 dB comes only near 280 MHz. The chosen split meets bandwidth at
 tt (108.8 MHz) and gives 9.94 dB; the noise row is open and listed, and the

@@ -280,8 +280,9 @@ def _figures(stdout):
 
 
 def test_pads_post_leaves_out_pad_figures_when_the_pad_hides_the_srf(tmp_path):
-    # a lossier tank behind a 0.3 pF coupling cap, as the AI is behind Cc:
-    # SRF 1567 MHz with no pad, and through the pad Im Z < 0 at every point
+    # a lossier tank behind a 0.3 pF coupling cap (as the AI test structure
+    # was when probed at its tank pin, behind Cc): SRF 1567 MHz with no pad,
+    # and through the pad Im Z < 0 at every point
     w = 2 * np.pi * sweep().f
     ai = tank(sweep().f, r=20) + 1 / (1j * w * 0.3e-12)
     with pytest.raises(FigureError):

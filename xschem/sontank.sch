@@ -48,8 +48,8 @@ T {source-follower buffer} 160 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 1800 0 0 {name=RDMP W=16 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1770 2 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 1830 2 0 {name=l32 sig_type=std_logic lab=vdec}
-T {damping ~3 ohm in series with the decoupling: Q ~1 against the 1.4 nH bond wire (DR-5)} 160 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MDEC W=200 L=10 nf=20 mult=9 model=nfet_01v8 spiceprefix=X
+T {damping ~3 ohm (48 ohm/sq, W 16 / L 1) in series with the bulk decoupling: damps the 1.4 nH bond wire against bulk and RF capacitors together (DR-5)} 160 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MDEC W=200 L=10 nf=20 mult=18 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,7 +57,8 @@ C {devices/lab_pin.sym} 1120 -30 2 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 30 2 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l35 sig_type=std_logic lab=vdec}
 C {devices/lab_pin.sym} 1120 0 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {>= 150 pF MOS decoupling (9 x 200/10 um, ~8.5 fF/um2): resonance with 1.4 nH near 350 MHz} 1260 -20 0 0 0.2 0.2 {}
+T {bulk MOS decoupling behind RDMP: 18 x 200/10 um, ~290 pF (~8 fF/um2 of gate). 1.5 times MRF, so that the 1.4 nH wire's resonance with both
+(~230 MHz) stays damped: peak |Z(vdd)| 4.9 ohm, as with 9 units and no MRF (4.7 ohm); 9 units with MRF gave 10 ohm, Q ~4 (DR-5)} 1260 -20 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1100 160 0 0 {name=CWT m=1 value=15f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1100 130 2 0 {name=l37 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 1100 190 2 0 {name=l38 sig_type=std_logic lab=vss}
@@ -66,6 +67,19 @@ C {devices/capa.sym} 1100 320 0 0 {name=CWL m=1 value=20f footprint=1206 device=
 C {devices/lab_pin.sym} 1100 290 2 0 {name=l39 sig_type=std_logic lab=lx}
 C {devices/lab_pin.sym} 1100 350 2 0 {name=l40 sig_type=std_logic lab=vss}
 T {estimated wire load on lx until drawn (a parasitic, not a device)} 1260 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 480 0 0 {name=MRF W=500 L=2 nf=100 mult=25 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 450 2 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 510 2 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1080 480 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 480 2 0 {name=l64 sig_type=std_logic lab=vss}
+T {RF decoupling straight across vdd-vss, no series R: 25 x nfet 500/2 um (fingers 5 um), 25000 um2 of gate, ~200 pF, 0.87 ohm at 915 MHz.
+Sized on the pads bench (R3-4): the tank current M2 draws from vdd made vdd swing 0.52 x v(rf_in) through the wire and the damped bulk
+(3.4 ohm at 915 MHz; supply_delta_db 0.47 at tt); 150 pF left 0.23 dB (S11), 200 pF 0.18. L 2 um: channel ESR ~0.07 ohm (about 4.8 kohm/sq / 12,
+ss_hot), 7 % of the reactance; per area about 3 x lower |Z| at 915 MHz than cap_mim_m3_1 (2 fF/um2). The kit's models are quasi-static (acnqsmod 0):
+that ESR is not simulated.} 1260 440 0 0 0.2 0.2 {}
 T {sontank: 915 MHz tuned amplifier with a trimmed active-inductor tank} -600 -400 0 0 0.35 0.35 {}
 T {rf_in: 50 ohm common-gate input (DC-blocked off chip). rf_out: source follower into the passive mixer.} -600 -360 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -500 -150 0 0 {name=p41 lab=vdd}

@@ -14,7 +14,7 @@ simulated as schematics with estimated wire loads. Nothing is drawn yet.
 ## Block diagram
 
 ```
-                         vdd (damped decoupling: 3 ohm + MOS caps)
+                         vdd (RF decoupling: 200 pF MOS; damped bulk: 3 ohm + 290 pF MOS)
                           |
  rf_in --> [cg_input] --tank--||-- lx <--> [active_inductor]  M1 M3 M2 J1 J2, C_T
            CG, R_B, R_D       Cc   |              ^ ibias = (40 + code) I_u
@@ -36,7 +36,11 @@ From `signoff run signoff/sontank.toml -j 8` on this tree (2026-12-23),
 schematic: every block as transistors from its xschem netlist, with the
 estimated wire loads, ngspice 45, sky130A. Corners: tt 1.8 V 27 C; ss 1.71 V
 with high R and C at 85 and -40 C; ff 1.89 V with low R and C at 85 and
--40 C. Nothing here is from a model or an extracted layout.
+-40 C. Nothing here is from a model or an extracted layout. The two pads
+rows (S11, de-embedded AI resonance) are from the pads bench at each corner
+after the RF decoupling and the AI test structure's port at lx were added
+(`signoff sim signoff/sontank.toml pads --corner C --samples 0`, 2026-12-24,
+schematic; doc/review.md, R3-4 and R3-5).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,25 +51,26 @@ with high R and C at 85 and -40 C; ff 1.89 V with low R and C at 85 and
 | tuned gain at 915 MHz, dB | >= 10 | 18.8 | 13.3 | 14.9 | 19.1 | 20.4 | met |
 | peak gain, dB | >= 10 | 18.8 | 13.3 | 14.9 | 19.2 | 20.5 | met |
 | -3 dB bandwidth, MHz | 30-150 | 108.8 | 188.4 | 173.7 | 102.3 | 94.0 | missed at ss |
-| S11 863-928 MHz, de-embedded, dB | <= -10 | -14.8 | -12.9 | -14.4 | -19.3 | -18.7 | met |
+| S11 863-928 MHz, de-embedded, dB | <= -10 | -14.8 | -12.9 | -14.4 | -19.3 | -18.6 | met |
 | noise figure at 915 MHz, dB | <= 8 | 9.94 | 11.25 | 8.81 | 10.95 | 8.65 | missed |
 | ring ratio after a step | <= 0.05 | 1.1e-5 | 1.3e-5 | 1.5e-5 | 3.8e-6 | 1.2e-5 | met |
 | start-up current, uA | >= 5 | 20.1 | 19.4 | 14.4 | 27.5 | 20.5 | met |
 | supply power, mW | <= 11 | 5.16 | | | | | met (tt row) |
-| de-embedded AI resonance error, % | stretch <= 1 | 1e-9 | | | | 2e-9 | met |
+| de-embedded AI resonance error, % | stretch <= 1 | 1.5e-6 | 1.4e-6 | 1.4e-6 | 1.6e-6 | 1.6e-6 | met |
 | model agreement, IIP3 | <= 2 %, stretch | - | | | | | model not built |
 | own: resonance shift at -70 dBm, % | +-0.5 | -0.15 | | | | | met |
 | own: input P1dB, dBm | >= -40 | -58.3 | | | | | missed |
 | own: headroom on X at code 63, mV | >= 50 | 222 | 113 | 89.6 | 338 | 336 | met |
 
-The S11 row's words say open-short de-embedding; the figure comes from the
-chain-matrix method (sontank/deembed.py), because plain open-short can't
-remove this pad's 0.1 pF behind its 4 ohm (doc/design_review.rst, case 3);
-the two give the same S11 within 0.01 dB at tt (pads bench).
+The S11 row de-embeds the GSG pad with its open and short dummies: the
+pad is fitted from the two dummies and removed as a chain (ABCD) matrix
+(sontank/deembed.py), because plain open-short can't remove this pad's
+0.1 pF behind its 4 ohm (doc/design_review.rst, case 3); the pads bench
+prints the open-short result beside it (the same S11 within 0.02 dB at tt).
 
 signoff/pending is the printed list of what is not met or not built yet.
-docs/design_notes.md holds each design failure met, its cause and its fix;
-docs/review.md the review table (DR-1 to DR-12 and the second review's
+doc/design_notes.md holds each design failure met, its cause and its fix;
+doc/review.md the review table (DR-1 to DR-12 and the second review's
 cases); doc/design_review.rst the second review's cases that held.
 
 ## The trim procedure (datasheet)
@@ -107,5 +112,5 @@ whole. `make` builds the netlists and runs the trim bench at tt.
 xschem/ schematics and xschemrc; benches/ ngspice decks, the procedure and
 the pads post script; sontank/ Python (de-embedding and one-port figures);
 tests/ (cases/ the project's test inputs); signoff/ the configuration, the
-locked limits copy and the pending list; docs/ and doc/ the notes and
-reviews.
+locked limits copy and the pending list; doc/ the one documentation
+folder (notes and reviews).

@@ -42,7 +42,7 @@ large Cc passes nearly all of R_D's loss to the tank. Fix: Cc 12 x 12 um
 both at tt: 108.8 MHz, 18.8 dB at 915 MHz, code 26 (`signoff sim
 signoff/sontank.toml trim --corner tt --samples 0`, schematic). The cost is
 noise: current noise injected at lx counts 1/n^2 against the CG's signal
-current (docs/review.md, second review case 2). At ss_hot and ss_cold the
+current (doc/review.md, second review case 2). At ss_hot and ss_cold the
 bandwidth is still 188 and 174 MHz (same bench at those corners, schematic):
 open, listed in signoff/pending.
 
@@ -78,21 +78,72 @@ node's mean over the window first (8.24 V/V, against 8.25 from AC).
 DC block left a node with only capacitors to it; the operating point failed
 and fell back to a transient one, and the procedure read 592 MHz at code 16
 instead of about 800 MHz. Fix: no DC block on the dummies; the AI test
-structure's port is DC-coupled (Cc blocks DC anyway).
+structure's port is DC-coupled (Cc blocks DC anyway). (Since its port moved
+to lx, below, the structure has its own DC block; the dummies still have
+none.)
 
 **The supply costs 0.47 dB of gain at tt.** Through the 1.4 nH bond wire and
 its pad, the gain at 915 MHz is 18.35 dB against 18.82 with an ideal supply
 (pads bench, tt, supply_delta_db 0.472, limit 0.5 of DR-5): the on-chip vdd
-swings 0.52 times v(rf_in). Cause: the damped decoupling (3 ohm and L = 10 um
-MOS capacitors, lossy at RF) leaves several ohms where the CG and buffer
-currents return. To do: a low-resistance RF decoupling capacitor beside the
-damped bulk one, or the buffer on its own supply pad.
+swings 0.52 times v(rf_in). Cause: the damped decoupling leaves 3.4 ohm at
+915 MHz (3 ohm of RDMP in series with the bulk), and M2 draws the tank's
+circulating current from vdd (v(lx) / w0 L, tens of mA per volt of rf_in).
+The kit's MOS models are quasi-static (acnqsmod = 0, rgatemod = 0), so the
+bulk's own channel resistance (about 3.5 kohm/sq / 12 at L = 10 um: as large
+as its reactance at 915 MHz) is not simulated; in silicon it adds about 1.3
+ohm to RDMP with 9 units, 0.65 ohm with 18. Fix (R3-4): MRF, 25 x nfet_01v8 500/2 um (about 200 pF, channel
+ESR about 0.07 ohm by hand, 7 % of its reactance; per area about 3 times
+lower |Z| at 915 MHz than cap_mim_m3_1) straight across vdd-vss, sized on the
+S11 part of the figure: in a side deck (the pads deck's two amplifiers at
+code 26, tt, ideal capacitors) 100 pF gave 0.32 dB, 150 pF 0.23 dB, 200 pF
+0.18 dB. Pads bench (schematic): supply_delta_db 0.183 at tt (gain 18.68
+against 18.82 dB, worst S11 -14.83 against -14.65 dB), 0.077 at ss_hot,
+0.090 at ss_cold, 0.147 at ff_hot, 0.167 at ff_cold; vdd swings 0.134 times
+v(rf_in) at tt.
 
 **The AI test structure is barely an inductor at its tank pin.** Seen at tank
 through Cc it is inductive only 80-120 MHz below its self-resonance, Qmax
 0.1 to 1.9 (pads bench, all corners); as probed, the pad's 0.53 pF hides
 that band at ss_hot and ss_cold, so the post script prints no pad-side SRF
-there. To do: the test structure's port at lx, where the inductor is.
+there. Fix (R3-5): the port at lx, the tank pin at vdd (AC ground). Pads
+bench, schematic: at tt the structure is inductive from 400 MHz (29 nH) up
+to its resonance, SRF 737 / 892 / 892 MHz as probed / de-embedded /
+intrinsic, Qmax 5.7 / 9.9 / 9.9 (was 911 / 1007 / 1007 MHz and Qmax 0.007
+/ 1.67 / 1.67 through Cc); at ss_hot SRF 725 / 869 / 869 MHz, Qmax 2.3 /
+3.3 / 3.3 (no as-probed SRF before); the as-probed SRF is in the sweep at
+all five corners (724-744 MHz).
+
+**The RF decoupling brought the wire's resonance back.** 200 pF of MRF beside
+the 9 bulk units put the 1.4 nH wire's resonance at 240 MHz with a peak
+supply impedance of 10.0 ohm and Q about 4 (side deck, tt, schematic; 4.71
+ohm at 411 MHz, Q about 0.6, with the bulk alone). Cause: the bulk's 3 ohm
+damps a resonance only while its capacitance is well above the undamped
+one's; at 150 pF against 200 pF it barely loads the tank. Fix: the bulk
+doubled to 18 units (about 290 pF, RDMP kept: 2.4 to 6 ohm were no better):
+peak 4.87 ohm at 231 MHz at tt, 4.89-5.03 ohm at 216-248 MHz at the other
+corners, Q about 1.8 (pads bench information line, schematic; Q from the
+side deck). Area: 43000 um2 of gate added (MRF 25000, bulk 18000). Not
+taken, for the record: 1-2 ohm of res_generic_po in series with the core's
+supply (2.9-5.8 mV drop at tt) beside MRF, bulk unchanged, gave Q 1.1-0.3
+and the same packaged gain (18.66-18.63 dB; side deck, tt, schematic), but
+its ideal-supply reference then carries the series resistor too.
+
+**The pads bench crawled at ss_cold.** With the AI test structure's port at
+lx behind a 1 mF DC block and the pad, the 200 ns supply-current transient
+took 3 ps steps (2 ns of it in 10 s with the structure alone, ss_cold;
+the bench still running after 15 minutes). Cause: ngspice's step control with
+1 mF in front of the pad and lx (100 uF and less ran at normal steps; the
+amplifier's ports keep 1 mF and run normally). Fix: 10 uF for the AI's two
+ports (under 5e-5 ohm from 0.4 GHz); pads bench 71-160 s a corner,
+f0_deemb_err_pct 1.4-1.6e-6 %.
+
+**A side deck resonated 0.5-1.1 % higher than the bench.** The same netlist
+run with plain ngspice gave 923 MHz at code 26 (tt) where the pads bench's
+procedure measured 916 MHz. Cause: signoff starts ngspice with its own
+start-up file (SPICE_USERINIT_DIR: `set ngbehavior=hsa` for sky130), which a
+plain run lacks. Fix: side decks run with SPICE_USERINIT_DIR set to a bench
+run's spice/ folder; they then repeat the bench's figures to the digit
+(supply_delta_db 0.472352 at tt).
 
 **The inductor's parallel Q is 6.6, not 15.** The ai bench (benches/ai.sp,
 tt, schematic) splits Y(lx) as architecture.md's equation does, with X held
@@ -197,3 +248,20 @@ same gm2 Vgs2 grows by about 0.5 V and X loses the headroom of DR-6. Not
 changed in this circuit: the datasheet's procedure states -70 dBm as its
 maximum input level (row trim_level_detune, met at tt), and input_p1db stays
 open in signoff/pending.
+
+## Trim DAC layout
+
+**Switch gate contact too near the tap strip.** The first tile (switch
+centre 1.2 um above the row's foot) gave Magic licon.9, licon.14 and poly.5
+errors in every tile: the switch's gate contact, drawn below it so its stub
+runs clear of the strips, sat 0.085 um from the p+ tap. Fix: switch centre
+1.36 um (contact 0.235 um clear), the sink 0.16 um higher and the tile
+4.40 um tall (layout/trim_dac.tcl).
+
+**Vias on pads with no 0.085 um side.** Magic via.5a on every iref via and
+gate-stub top: a 0.26 um via1 on the 0.23 um gate pad, or at a stub's end,
+left m1 only 0.055 um past it on all sides. Fix: each via1 gets m1 0.03 um
+further along the pad or the stub. The tap strips' ends (met1.4/1.5) and the
+m3 spines' lower ends (met3.4) needed the same kind of overlap. After these,
+`signoff run signoff/core.toml --only drc,lvs`: no violation in Magic or
+KLayout, LVS match (trim_dac, 4911 um^2).

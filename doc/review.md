@@ -1,0 +1,31 @@
+# Review table
+
+One line for each finding of the first design review (DR-1 to DR-12), each
+case of the second (R2-1 to R2-3, doc/design_review.rst) and each finding of
+the third (R3) that has been worked: what shows it, its result now, and the
+run. All results are from the schematic (xschem
+netlists with estimated wire loads, ngspice 45, sky130A); "signoff run" is
+`signoff run signoff/sontank.toml -j 8` on this tree (2026-12-23); a bench named alone is
+`signoff sim signoff/sontank.toml BENCH --corner C --samples 0`.
+
+| Finding | What shows it | Result now | Run |
+|---|---|---|---|
+| DR-1 AI noise | noise bench: nf_db and each device's share (echo lines) | open: 9.94 dB at tt (limit 8); the AI is 63 % of the output noise (M1 F-1 3.3, J1 1.4, M2 1.1) | noise, tt, ss_hot; signoff run |
+| DR-2 AI loss | ai bench: Q_p, Q_s and L at lx, codes 0, trimmed, 63 | open: Q_p 6.6 at the trimmed code at tt (4.0 at code 0, 9.6 at code 63; DR-2 asks 15), the series loss negative at most codes (excess phase at node a), whole Q 29 at the trimmed code, 6.7 at code 63 at ss_cold and ss_hot; printed, no row | ai, all corners |
+| DR-3 Plateau behind Cc | trim bench: lf_gain_db (10 MHz-400 MHz); tests/test_trim_search.py: peak on the window edge fails | met at tt: plateau -9.5 dB against an 18.8 dB peak; both edge cases fail as they must | trim, tt; make test |
+| DR-4 Bias pad in the supply | pads bench: vdd through bond wire and pad only, trim pins through the bias pads; supply_delta_db | met: supply current 2.869 mA with the bond wire and pads and with an ideal supply (equal within 2e-6 %); trim pins through the bias pads; S11 -14.83 dB at tt, -12.88 at ss_hot (worst) | pads, all corners |
+| DR-5 Bond-wire resonance | pads bench: supply_delta_db (gain and S11 against the ideal supply); the on-chip supply impedance's peak (information line); decoupling 18 x 200/10 um nfet caps behind about 3 ohm and, since R3-4, 200 pF of RF decoupling | met: supply_delta_db 0.183 at tt, 0.077-0.167 elsewhere (0.5 asked; 0.472 before R3-4); the wire's resonance with all the decoupling at 216-248 MHz, peak 4.87-5.03 ohm (9 bulk units alone: 4.71 ohm at 411 MHz at tt); single in-band S11 points move up to 0.20 dB at tt and 0.95 dB at ff_hot on a -25 dB dip (were 1.1 and 3.9; information) | pads, all corners |
+| DR-6 Headroom on X | ai bench: vdd - V(X) - Vdsat(J1) at codes 0 and 63, from a transient | met: 292 mV at the trimmed code at tt, 89.6 mV at code 63 at ss_cold (worst; budget 50); row x_headroom at every corner | ai, tt, ss_cold |
+| DR-7 Trim range | trim bench: f_lo_mhz, f_hi_mhz at every corner | met at tt (599 / 1292 MHz); at ss_hot code 63 gives 974 MHz and at ss_cold 1063 MHz (the range row is at tt alone); 915 MHz is reached at every corner with 9 codes to spare at worst (ss_hot, code 54) | trim, all corners |
+| DR-8 One-shot search | tests/test_trim_search.py: laws with p = 1 and 0.35, a prediction off by 3-4 codes, end-of-range misses; trim bench: code against best_code | met: the procedure picks the law's nearest code in every case; code = best_code at every corner | make test; trim, all corners |
+| DR-9 R_D both DC load and tank resistor | gain and noise benches at tt and ff_hot | gain met (18.8 dB tt, 19.1 dB ff_hot); noise open (R_D's share F-1 0.24 at tt) | trim, noise |
+| DR-10 Mirror noise | noise bench's shares: DAC and bias mirrors | met: under 0.01 of F-1 with the gate filters (100 kohm, 2 pF) | noise, tt |
+| DR-11 Model capacitance | model bench | not built: the model is later work (signoff/pending) | - |
+| DR-12 Swing on X | level bench now (transistor transients, -80 to -40 dBm); model bench later | open: input P1dB -58.3 dBm at tt against -40 planned; the model's comparison is not built | level, tt |
+| R2-1 M2 compression and detuning | level bench: comp_db and detune_pct per level, p1db_dbm; rows trim_level_detune, input_p1db | held: -0.38 dB and -1.6 % of resonance at -60 dBm, P1dB -58.3 dBm at tt; the procedure's maximum level -70 dBm (-0.15 %, row met); input_p1db open | level, tt |
+| R2-2 1/n^2 in noise, n^2/R_D in Q | noise and trim benches over a grid of Cc and C_T (doc/design_notes.md) | held: no split meets both 150 MHz and 8 dB at tt; open | noise, trim, tt (grid) |
+| R2-3 Open-short through the pad | tests/test_deembed.py: RLC of Q = 15 at 915 MHz through the pad | held and fixed: open-short reads Q 7.4 % high; the chain method recovers L and Q within 2 % and is the product's | make test |
+| R3-4 RF supply decoupling | pads bench: supply_delta_db, the on-chip vdd swing against v(rf_in) at 915 MHz and the supply impedance (peak, and at 915 MHz), packaged against ideal supply; MRF 25 x nfet_01v8 500/2 um (about 200 pF) straight across vdd-vss, bulk 9 -> 18 x 200/10 um behind RDMP | met: supply_delta_db 0.183 at tt (was 0.472), 0.077 at ss_hot (0.354), 0.090 at ss_cold, 0.147 at ff_hot (0.357), 0.167 at ff_cold; gain packaged / ideal 18.68 / 18.82 dB at tt, 13.23 / 13.31 at ss_hot, 18.97 / 19.12 at ff_hot; worst S11 -14.83 / -14.65, -12.88 / -12.84, -19.26 / -19.28 dB; vdd swing 0.134 x v(rf_in) at tt (0.523); supply 0.86 ohm at 915 MHz (3.36), peak 4.87 ohm at 231 MHz (4.71 at 411 MHz with the bulk alone; 10.0 ohm, Q about 4, with MRF and 9 bulk units: a side deck under build/, not kept); added 43000 um2 of gate (MRF 25000, bulk 18000) | pads, all corners |
+| R3-5 AI test structure probed through Cc | pads bench: the structure's port at lx, its tank pin at vdd (AC ground); ai_srf, ai_qmax, ai_lmax as probed (pad), de-embedded (deemb) and intrinsic (intr); f0_deemb_err_pct | met: at tt SRF 737 / 892 / 892 MHz (pad / deemb / intr), Qmax 5.7 / 9.9 / 9.9, Lmax 246 / 327 / 327 nH (L 29 nH at 400 MHz), f0_deemb_err_pct 1.5e-6; at ss_hot SRF 725 / 869 / 869 MHz, Qmax 2.3 / 3.3 / 3.3, Lmax 72 / 88 / 88 nH; the as-probed SRF exists at every corner (724-744 MHz). Through Cc it was SRF 911 / 1007 / 1007 MHz, Qmax 0.007 / 1.67 / 1.67 at tt, and no as-probed SRF at ss_hot (de-embedded Qmax 0.095, Lmax 10 nH) | pads, all corners; make test |
+| R3-6 Two documentation folders | `git grep -nw --untracked 'doc[s]'`: no reference to the second folder left; the folder removed, its two files (review.md, design_notes.md) in doc/ | met: no hit | git grep |
+| R3-7 The S11 row's words | `signoff lock` after the copy from the lock; signoff/pending | met: LOCK PASS (0 of 2 locked files missing or changed), the row says "after de-embedding the GSG pad with its open and short dummies", limit -10 dB unchanged; s11_row_words off the pending list | signoff lock |
