@@ -36,7 +36,7 @@ doc/plots/layout_%.png: build/layout/%.gds layout/plot.py
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-trim: netlists
+trim: netlists layout
 	signoff sim signoff/sontank.toml trim --corner tt --samples 0 --out build/make
 
 # The project's own tests: de-embedding, the measurements, the trim procedure

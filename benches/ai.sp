@@ -30,8 +30,9 @@ Sontank ai: the active inductor's inductance, losses (DR-2) and headroom on X (D
 * own AI. V(X), V(lx) and vdd are the means over 30-40 ns of a 40 ns
 * transient started from the DC point at the code (RF source idle; the means
 * over 20-30 ns must agree within 1 mV). Vdsat(J1) is taken from a saturation
-* test of J1 in place: xdut's lx and X are held (1 mohm to DC sources, 1 Tohm
-* otherwise) at the transient's values, and X is swept up to vdd. The X
+* test of J1 in place: xdut's lx and X are held (0.1 ohm to DC sources, 1 Tohm
+* otherwise; 0.1 ohm moves X by under 0.1 mV at J1's 1 mA) at the
+* transient's values, and X is swept up to vdd in 5 mV steps. The X
 * source's current is M3's (fixed by the held lx, through the cascode) less
 * J1's, so its change is J1's loss of current; J1's current at the operating
 * point is that change at X = vdd (J1 at Vsd = 0). Vdsat(J1) is the
@@ -143,10 +144,10 @@ foreach ai_c $ai_codes
     if $ai_hok = 1
       alter vhx dc = $ai_vx
       alter vhl dc = $ai_vl
-      alter rhx = 1e-3
-      alter rhl = 1e-3
+      alter rhx = 0.1
+      alter rhl = 0.1
       let ai_stop = $ai_vd + 5m
-      dc vhx $ai_vx $&ai_stop 1m
+      dc vhx $ai_vx $&ai_stop 5m
       alter rhx = 1e12
       alter rhl = 1e12
       let ai_iv = i(vhx)

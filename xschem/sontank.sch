@@ -62,11 +62,11 @@ T {bulk MOS decoupling behind RDMP: 18 x 200/10 um, ~290 pF (~8 fF/um2 of gate).
 C {devices/capa.sym} 1100 160 0 0 {name=CWT m=1 value=15f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1100 130 2 0 {name=l37 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 1100 190 2 0 {name=l38 sig_type=std_logic lab=vss}
-T {estimated wire load on tank until drawn (a parasitic, not a device)} 1260 140 0 0 0.2 0.2 {}
+T {estimated load of the top-level route from the drawn core to the CG drain (not drawn; the core's own wiring on tank is extracted)} 1260 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1100 320 0 0 {name=CWL m=1 value=20f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1100 290 2 0 {name=l39 sig_type=std_logic lab=lx}
 C {devices/lab_pin.sym} 1100 350 2 0 {name=l40 sig_type=std_logic lab=vss}
-T {estimated wire load on lx until drawn (a parasitic, not a device)} 1260 300 0 0 0.2 0.2 {}
+T {estimated load of the top-level route from the drawn core to the buffer (not drawn; the core's own wiring on lx is extracted)} 1260 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 480 0 0 {name=MRF W=500 L=2 nf=100 mult=25 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -8,21 +8,24 @@ process, supply, temperature and mismatch; a source follower drives a
 passive-mixer load. Trim is the design problem: the active inductor's
 inductance is C_X / (gm1 gm2), and both transconductances drift.
 
-This is the first circuit: every block as transistors (xschem schematics),
-simulated as schematics with estimated wire loads. Nothing is drawn yet.
+This is the second circuit: every block as transistors (xschem schematics);
+the active inductor and the trim DAC are drawn in Magic Tcl (layout/) and
+every bench simulates them extracted from their layouts. The bias, the
+common gate, the buffer and the top-level routes are schematics, the routes
+with estimated wire loads.
 
 ## Block diagram
 
 ```
                          vdd (RF decoupling: 200 pF MOS; damped bulk: 3 ohm + 290 pF MOS)
                           |
- rf_in --> [cg_input] --tank--||-- lx <--> [active_inductor]  M1 M3 M2 J1 J2, C_T
-           CG, R_B, R_D       Cc   |              ^ ibias = (40 + code) I_u
-                                   |              |
-                                   +--> [buffer] --> rf_out --> mixer load
-                                        follower,              (2 nfet switches,
-                                        Cb from lx             1 pF, 20 kohm)
- [bias] beta multiplier --> ib_cg, ib_dac, ib_buf
+ rf_in --> [cg_input] --tank--||-- lx <--> [active_inductor]  M1 M3 M2 J1 J2, C_T,
+           booster MB -> CG gate   Cc  |              ^        RTAU || CPT to M2's gate
+           CG + cascode, R_B, R_D      |              | ibias = (40 + code) I_u
+                                       +--> [buffer] --> rf_out --> mixer load
+                                            follower,              (2 nfet switches,
+                                            Cb from lx             1 pF, 20 kohm)
+ [bias] beta multiplier --> ib_cg, ib_dac, ib_buf, ib_bst
  [trim_dac] 6-bit binary, 40 base units  <-- trim0..trim5 (trim5 the MSB)
 ```
 
@@ -32,46 +35,50 @@ trim0..trim5). Each device carries a comment giving the reason for its size.
 
 ## Results
 
-From `signoff run signoff/sontank.toml -j 8` on this tree (2026-12-23),
-schematic: every block as transistors from its xschem netlist, with the
-estimated wire loads, ngspice 45, sky130A. Corners: tt 1.8 V 27 C; ss 1.71 V
-with high R and C at 85 and -40 C; ff 1.89 V with low R and C at 85 and
--40 C. Nothing here is from a model or an extracted layout. The two pads
-rows (S11, de-embedded AI resonance) are from the pads bench at each corner
-after the RF decoupling and the AI test structure's port at lx were added
-(`signoff sim signoff/sontank.toml pads --corner C --samples 0`, 2026-12-24,
-schematic; doc/review.md, R3-4 and R3-5).
+Extracted: `signoff run signoff/sontank.toml -j 8` on this tree
+(2026-12-24), the active inductor and trim DAC from their layouts
+(signoff's Magic extraction, capacitance only), the other blocks schematic,
+ngspice 45, sky130A; the pads rows from `signoff sim signoff/sontank.toml
+pads --corner C --samples 0` on the same netlists. Schematic: `signoff sim
+signoff/sontank.toml BENCH --corner C --samples 0 --schematic`, every block
+from its xschem netlist, with no wire on X (trim and noise only; the other
+rows were not run on the schematic). Corners: tt 1.8 V 27 C; ss 1.71 V with
+high R and C at 85 and -40 C; ff 1.89 V with low R and C at 85 and -40 C.
+Nothing here is from a model. Each cell: extracted / schematic.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| resonance after trim, % | <= 1.5 | 0.14 (code 26) | 0.33 (54) | 0.46 (45) | 0.60 (12) | 0.50 (8) | met |
-| resonance, 30 mismatch samples, each trimmed, % | <= 1.5 | worst 0.62 | | | | | met |
-| spread before trim, code 32, sigma/mean | stretch | 2.6 % | | | | | printed |
-| trim range, code 0 / 63, MHz | <= 750 / >= 1080 | 599 / 1292 | | | | | met (tt row) |
-| tuned gain at 915 MHz, dB | >= 10 | 18.8 | 13.3 | 14.9 | 19.1 | 20.4 | met |
-| peak gain, dB | >= 10 | 18.8 | 13.3 | 14.9 | 19.2 | 20.5 | met |
-| -3 dB bandwidth, MHz | 30-150 | 108.8 | 188.4 | 173.7 | 102.3 | 94.0 | missed at ss |
-| S11 863-928 MHz, de-embedded, dB | <= -10 | -14.8 | -12.9 | -14.4 | -19.3 | -18.6 | met |
-| noise figure at 915 MHz, dB | <= 8 | 9.94 | 11.25 | 8.81 | 10.95 | 8.65 | missed |
-| ring ratio after a step | <= 0.05 | 1.1e-5 | 1.3e-5 | 1.5e-5 | 3.8e-6 | 1.2e-5 | met |
+| resonance after trim, % (code) | <= 1.5 | 0.60 (25) / 0.53 (7) | 0.01 (48) / 0.23 (25) | 0.26 (41) / 0.22 (21) | 0.55 (11) / 7.67 (0) | 0.76 (8) / no trim | met extracted; the schematic's code 0 is above 915 MHz at ff |
+| resonance, 30 mismatch samples, each trimmed, % | <= 1.5 | worst 0.63 | | | | | met extracted |
+| spread before trim, code 32, sigma/mean | stretch | 2.64 % | | | | | printed |
+| trim range, code 0 / 63, MHz | <= 750 / >= 1080 | 623 / 1294 (798 / 1646 schematic) | | | | | met extracted (tt row) |
+| tuned gain at 915 MHz, dB | >= 10 | 30.3 / 31.0 | 24.6 / 27.3 | 25.9 / 28.1 | 27.9 / 24.2 | 29.0 / - | met |
+| -3 dB bandwidth, MHz | 30-150 | 62.2 / 65.5 | 97.2 / 81.4 | 94.1 / 82.7 | 97.8 / 92.0 | 90.6 / - | met |
+| noise figure at 915 MHz, dB | <= 8 | 6.20 / 6.13 | 7.63 / 7.59 | 5.47 / 5.44 | 6.49 / 6.78 | 4.63 / - | met |
+| S11 863-928 MHz, de-embedded, dB | <= -10 | -27.8 | -17.4 | -20.7 | -24.0 | -20.0 | met extracted |
+| ring ratio after a step (codes 0, trimmed, 63) | <= 0.05 | 0.0018 | 0.0020 | 0.0037 | 0.0009 | 0.0022 | met extracted |
 | start-up current, uA | >= 5 | 20.1 | 19.4 | 14.4 | 27.5 | 20.5 | met |
-| supply power, mW | <= 11 | 5.16 | | | | | met (tt row) |
-| de-embedded AI resonance error, % | stretch <= 1 | 1.5e-6 | 1.4e-6 | 1.4e-6 | 1.6e-6 | 1.6e-6 | met |
+| supply power, mW | <= 11 | 7.51 | | | | | met extracted (tt row) |
+| core alone after trim, % (signoff/core.toml) | <= 1.5 | 0.31 (20) | 0.41 (42) | 0.12 (36) | 0.40 (8) | 0.76 (4) | met extracted |
 | model agreement, IIP3 | <= 2 %, stretch | - | | | | | model not built |
-| own: resonance shift at -70 dBm, % | +-0.5 | -0.15 | | | | | met |
-| own: input P1dB, dBm | >= -40 | -58.3 | | | | | missed |
-| own: headroom on X at code 63, mV | >= 50 | 222 | 113 | 89.6 | 338 | 336 | met |
+| own: resonance shift at -70 dBm, % | +-0.5 | not measured | | | | | open (signoff/pending) |
+| own: input P1dB, dBm | >= -40 | not measured; under -70 | | | | | open (signoff/pending) |
+| own: headroom on X at code 63, mV | >= 50 | 207 | 118 | 89 | 306 | 284 | met extracted |
 
-The S11 row de-embeds the GSG pad with its open and short dummies: the
-pad is fitted from the two dummies and removed as a chain (ABCD) matrix
-(sontank/deembed.py), because plain open-short can't remove this pad's
-0.1 pF behind its 4 ohm (doc/design_review.rst, case 3); the pads bench
-prints the open-short result beside it (the same S11 within 0.02 dB at tt).
+The schematic's resonance at a code is 21.6 % above the extracted one
+(doc/error_budget.md): the drawn X carries 98 fF that the schematic has no
+estimate of, and the design is centred on the extracted core. The core
+(signoff/core.toml) passes DRC in Magic and KLayout and LVS in netgen:
+active inductor 9701 um^2, trim DAC 4911 um^2, 14612 um^2 together against
+the architecture's 0.02 mm^2 (doc/plots/layout_active_inductor.png,
+layout_trim_dac.png).
 
 signoff/pending is the printed list of what is not met or not built yet.
-doc/design_notes.md holds each design failure met, its cause and its fix;
-doc/review.md the review table (DR-1 to DR-12 and the second review's
-cases); doc/design_review.rst the second review's cases that held.
+doc/design_notes.md holds each design failure met, its cause and its fix,
+and the attempts on noise and bandwidth; doc/review.md the review table
+(DR-1 to DR-12, the second review's cases, R3-1 to R3-13);
+doc/error_budget.md the spread of the resonance and the trim it needs;
+doc/crossings.md the corners the locked list does not hold.
 
 ## The trim procedure (datasheet)
 
@@ -79,9 +86,10 @@ benches/trim_search.inc is the procedure as ngspice control lines: measure
 the resonance (peak of |v(rf_out)/v(rf_in)| in 0.4-1.8 GHz; a peak on the
 window's edge is no resonance) at codes 16 and 48, fit f0 = a (40 + code)^p,
 predict the code, step by one code while the error falls, clamp to 0..63 and
-print an end-of-range miss. Measure the resonance with an input of -70 dBm
-or less: the tank detunes with level (benches/level.sp; at -60 dBm the
-resonance is already 1.6 % low at tt).
+print an end-of-range miss. Measure the resonance with an input of -80 dBm
+or less: the tank detunes with level (a side run of benches/level.sp at tt,
+its reference check widened, gave -1.6 % of resonance at -70 dBm;
+doc/design_notes.md).
 
 ## Tools it needs
 
@@ -89,7 +97,8 @@ resonance is already 1.6 % low at tt).
   `signoff help`). It runs every bench at every corner and holds each figure
   to the specification. Only its last line `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means what failed is all in signoff/pending.
-- xschem and ngspice 45, the sky130A kit under `$PDK_ROOT`, GNU make,
+- xschem, ngspice 45, Magic, netgen and KLayout, the sky130A kit under
+  `$PDK_ROOT`, GNU make,
   Python 3.11 with the packages of requirements.txt (scikit-rf, NumPy,
   pytest), grep and sed.
 
@@ -102,14 +111,19 @@ python3 -m pip install -r requirements.txt
 bash .ci/run
 ```
 
-`.ci/run` builds the netlists from the schematics, runs `make test` (pytest:
+`.ci/run` builds the netlists from the schematics, draws the core (`make
+layout`: layout/*.tcl to build/layout/*.gds), runs `make test` (pytest:
 de-embedding, the noise, ring, power and level measurements, the trim procedure and
-peak finder on synthetic laws) and then `signoff run signoff/sontank.toml`,
-whole. `make` builds the netlists and runs the trim bench at tt.
+peak finder on synthetic laws) and then `signoff run` whole on
+signoff/sontank.toml and signoff/core.toml. Outside CI: `make layout-plots`
+(the layout PNGs), and the crossings/ configurations (doc/crossings.md,
+doc/error_budget.md). `make` builds the netlists and runs the trim bench at tt.
 
 ## Layout of the repository
 
-xschem/ schematics and xschemrc; benches/ ngspice decks, the procedure and
+xschem/ schematics and xschemrc; layout/ Magic Tcl of the drawn core and
+the plot script; crossings/ configurations of corners outside the locked
+list; benches/ ngspice decks, the procedure and
 the pads post script; sontank/ Python (de-embedding and one-port figures);
 tests/ (cases/ the project's test inputs); signoff/ the configuration, the
 locked limits copy and the pending list; doc/ the one documentation

@@ -197,7 +197,7 @@ replica with body on source, each in its own isolated p-well when drawn
 **De-embedding import.** scikit-rf's OpenShort lives in
 skrf.calibration.deembedding; the first import path failed.
 
-## Noise against bandwidth (open)
+## Noise against bandwidth (first circuit; closed by the second, below)
 
 **NF 9.9 dB at tt against 8 dB.** The noise bench gives 9.94 dB at tt and
 11.25 dB at ss_hot (code 26 and 54; `signoff sim signoff/sontank.toml noise
@@ -231,7 +231,7 @@ inductance (a larger gm1 at the same w0 L, J1 with more overdrive where X has
 room), a higher-impedance tank so R_D need not be stepped up, or the CG
 current injected at lx with R_D's loading carried by a larger R_D.
 
-## Level (open)
+## Level (first circuit)
 
 **The tank detunes and compresses at -60 dBm.** The level bench
 (benches/level.sp, tt, schematic, trimmed code 26) gives -0.38 dB and -1.6 %
@@ -265,3 +265,127 @@ further along the pad or the stub. The tap strips' ends (met1.4/1.5) and the
 m3 spines' lower ends (met3.4) needed the same kind of overlap. After these,
 `signoff run signoff/core.toml --only drc,lvs`: no violation in Magic or
 KLayout, LVS match (trim_dac, 4911 um^2).
+
+## Second circuit: noise and bandwidth at the corners
+
+Attempts 2 and 3 follow attempt 1 (the grid above). Figures are from the
+benches trim (code, bw_mhz, g915_db) and noise (nf_db), `signoff sim
+signoff/sontank.toml BENCH --corner C --samples 0`, each trimmed by the
+procedure at its corner. "Schematic" is every block from its xschem netlist;
+"extracted" is the active inductor and trim DAC from their layouts
+(signoff's Magic extraction, capacitance only), the other blocks schematic.
+
+**Attempt 2: a gm-boosted common gate, a large Cc, a quieter inductor.**
+Changes against the first circuit: in cg_input an inverting booster MB
+(common source from rf_in, resistor load, AC-coupled to the CG gate) so the
+CG matches 50 ohm at gm (1 + A) on a third of the current, R_D three times
+larger; Cc 12 x 12 -> 30 x 30 um (n = v_lx/v_tank from 0.6 to 1.06) and C_T
+17 x 17 -> 12 x 12 um; J2 1.5 -> 1 x its reference (gm2 down, M2's noise and
+Q_p loss with it); J1 and its mirror at L 1 um (half the drain capacitance on
+X for the same W/L); a lag RTAU (0.74 kohm) with CPT (10 x 10 um) between X
+and M2's gate. Run on the schematic with a 90 fF estimate on X (the drawn
+J1 was not yet extracted):
+
+| corner | code | nf_db | bw_mhz | g915_db |
+|---|---|---|---|---|
+| tt | 22 | 6.23 | 83.5 | 29.5 |
+| ss_hot | 44 | 7.57 | 115.6 | 25.0 |
+| ff_cold | 6 | 4.68 | 107.3 | 29.4 |
+
+It met both rows at the five corners on that netlist and fell short on
+three counts. (1) S11 with an ideal supply was -10.1 dB at tt (pads bench):
+the CG's input impedance is (1 + Z_tank / r_out) / gm_tot, and the tank,
+now of high impedance, raised it to 75 + j21 ohm at 915 MHz. (2) With the
+layout extracted, the trim bench rang at code 63 at ff_cold (ring_ratio
+1.03): X and M2's gate carry more capacitance than the estimate, and RTAU's
+lag, which grows as f^2, outweighed the losses at 1.65 GHz. (3) The noise
+figure at ss_hot rose to 8.16 dB extracted.
+
+**Attempt 3: a cascode on the CG, a larger booster, less lag.** A cascode
+MCC (gate from a vdd divider, MOS-decoupled) raises the CG's output
+resistance to about 0.4 Mohm (R3-12), so the tank no longer reaches the
+input; R_B 1 -> 0.7 kohm and R_D 2.5 -> 2 kohm for the cascode's headroom at
+ss_hot; CBI 32 -> 45 um, so 0.9 of rf_in reaches the booster's gate; the
+booster 1.3 -> 2.0 mA (MB 180 -> 270 um, R_LB about 110 ohm): its input
+noise counts (A/(1 + A))^2 / (gm_b Rs); RTAU 0.74 -> 0.18 kohm and CPT 10 ->
+14 um, so the lag turns into a lead below code 63's resonance. Extracted:
+
+| corner | code | nf_db | bw_mhz | g915_db |
+|---|---|---|---|---|
+| tt | 25 | 6.20 | 62.2 | 30.3 |
+| ss_hot | 48 | 7.63 | 97.2 | 24.6 |
+| ss_cold | 41 | 5.47 | 94.1 | 25.9 |
+| ff_hot | 11 | 6.49 | 97.8 | 27.9 |
+| ff_cold | 8 | 4.63 | 90.6 | 29.0 |
+
+Held: both rows at every corner, the step bench's ring_ratio 0.0009-0.0037
+at codes 0, trimmed and 63, S11 -17.4 dB or better (pads bench). The
+noise figure at ss_hot has 0.37 dB to spare: there the booster (F - 1 about
+1.3 with its load), the CG (0.8) and the inductor (2.0) share it.
+
+**The first booster was the loudest device.** A booster of gm_b 11 mS
+(0.9 mA, L 0.15) added F - 1 = 2.57 at tt, more than the CG it relieved.
+Cause: its channel noise, referred to rf_in, is 4kT gamma / gm_b times
+(A / (1 + A))^2, against the source's 4kT Rs, so gm_b Rs must be well above
+gamma; L 0.15 also let DIBL set its current at 2.5 times the mirror ratio.
+Fix: L 0.25 on MB and its diode, gm_b 19 then 27 mS, the coupling
+capacitors enlarged (below).
+
+**Half the booster's gain lost in its coupling.** At 915 MHz the CG gate saw
+0.98 of rf_in where the booster's own gain was 2.0. Cause: CBI (0.8 pF)
+against MB's gate and Miller capacitance passed 0.68, and CBO (1.25 pF)
+against the CG gate, whose Cgd sees the tank's large swing, passed 0.71.
+Fix: CBI and CBO 32 x 32 um (0.84 and 0.83), CBI 45 x 45 um in attempt 3;
+later the cascode took the tank off the CG's drain.
+
+**A lag at M2's gate rang at code 63.** A fixed RC lag between X and M2's
+gate adds a conductance -w^2 C_lx tau at lx: 1.3 kohm brought the bandwidth
+from 190 to 106 MHz at ss_hot (schematic), but at ff_cold code 63
+(resonance 1.7 GHz) the tank's idle swing grew from 0.3 nV to 107 uV in
+200 ns. Cause: the negative term grows as f^2 while the losses do not.
+Fix: CPT across RTAU (the lag turns into a lead above about 1/(2 pi RTAU
+CPT)) and a smaller RTAU once the cascode had removed most of the loss
+the lag was there to take back; in the extracted core RTAU 0.3 kohm still
+grew, 0.15 kohm decayed (a no-input transient at ff_cold, code 63).
+
+**The drawn J1 put 172 fF on X.** The first layout of the inductor (J1 816/2
+um in four rows) extracted 172 fF on X against the 10 fF estimate, mostly
+J1's drain contacts beside its gate poly and its straps: f0 fell 21 % and
+the slow corners ran out of codes (ss_hot at code 63, 11 % low, trim bench
+with the estimate raised to 172 fF). Fix: J1 408/1 um (its mirror at L 1
+too), the straps 0.6 um; 98 fF on X as drawn. The trimmed codes rose from
+7 to 25 at tt between schematic and extracted (doc/error_budget.md).
+
+**The schematic alone no longer trims at the fast corners.** With no wire on
+X the schematic's resonance is 21.6 % above the extracted one at code 32
+(doc/error_budget.md): at ff_hot and ff_cold the schematic's code 0 is above
+915 MHz (trim bench, `--schematic`). The design is centred on the extracted
+core, which is what the rows judge.
+
+**The ai bench took 20 minutes a corner.** Every point of its 1 mV
+saturation sweep on X needed ngspice's dynamic gmin stepping (2150 in one
+run) in signoff's HSPICE-compatible mode (`ngbehavior=hsa`); the same deck
+without that mode needed none, and removing any one of several devices of
+the CG's bias path also cured it; the cause is not found. Fix: 5 mV steps
+(the 5 % current-loss point is interpolated; headroom at ff_cold 296 against
+305 mV before) and holders of 0.1 ohm; about 6 minutes a corner.
+
+**The pads bench timed out at ss_hot and ss_cold.** Its 200 ns transient
+had not finished after 30 minutes. Cause: the 1 mF DC blocks in front of
+rf_in (the same trap as at the inductor's port). Fix: 10 uF blocks (under
+5e-5 ohm from 0.4 GHz); about 5 minutes.
+
+**The level bench's reference disagrees with AC.** At -80 dBm the transient
+gives 32.66 V/V and -0.327 rad against AC's 32.58 V/V and -0.241 rad (tt,
+extracted): the gain agrees within 0.3 %, the phase is 0.086 rad off
+against the bench's 0.05 rad, so it prints no figure. The same deck without
+signoff's compatibility mode gives the same offset, and a window 150 ns
+later the same phase: a transient resonance about 0.3 % below AC's (0.086
+rad over 2 Q_L = 29.6), which the first circuit's Q of 8 kept under 0.05
+rad. Not mended: the check is kept, rows trim_level_detune and input_p1db
+are not measured and stand in signoff/pending. A side run with that one
+check widened to 0.1 rad (not committed) gave -1.09 dB and -1.56 % of
+resonance already at -70 dBm, -5.9 dB at -60 dBm: the tank compresses
+earlier than in the first circuit (P1dB under -70 dBm against -58.3), since
+the gain to lx rose by about 13 dB and M2 runs on 33 uA. The procedure's
+maximum input level is -80 dBm (README).

@@ -3,8 +3,10 @@
 One line for each finding of the first design review (DR-1 to DR-12), each
 case of the second (R2-1 to R2-3, doc/design_review.rst) and each finding of
 the third (R3) that has been worked: what shows it, its result now, and the
-run. All results are from the schematic (xschem
-netlists with estimated wire loads, ngspice 45, sky130A); "signoff run" is
+run. DR and R2 results are from the first circuit's schematic (xschem
+netlists with estimated wire loads, ngspice 45, sky130A) unless a row says
+otherwise; R3 results are from the second circuit with the active inductor
+and trim DAC extracted from their layouts (2026-12-24); "signoff run" is
 `signoff run signoff/sontank.toml -j 8` on this tree (2026-12-23); a bench named alone is
 `signoff sim signoff/sontank.toml BENCH --corner C --samples 0`.
 
@@ -25,6 +27,15 @@ netlists with estimated wire loads, ngspice 45, sky130A); "signoff run" is
 | R2-1 M2 compression and detuning | level bench: comp_db and detune_pct per level, p1db_dbm; rows trim_level_detune, input_p1db | held: -0.38 dB and -1.6 % of resonance at -60 dBm, P1dB -58.3 dBm at tt; the procedure's maximum level -70 dBm (-0.15 %, row met); input_p1db open | level, tt |
 | R2-2 1/n^2 in noise, n^2/R_D in Q | noise and trim benches over a grid of Cc and C_T (doc/design_notes.md) | held: no split meets both 150 MHz and 8 dB at tt; open | noise, trim, tt (grid) |
 | R2-3 Open-short through the pad | tests/test_deembed.py: RLC of Q = 15 at 915 MHz through the pad | held and fixed: open-short reads Q 7.4 % high; the chain method recovers L and Q within 2 % and is the product's | make test |
+| R3-1 Noise and bandwidth at the corners | noise and trim benches at every corner; attempts 2 and 3 with their figures in doc/design_notes.md | met after attempt 3: NF 6.20 / 7.63 / 5.47 / 6.49 / 4.63 dB, bandwidth 62.2 / 97.2 / 94.1 / 97.8 / 90.6 MHz at tt / ss_hot / ss_cold / ff_hot / ff_cold | signoff run, extracted |
+| R3-2 The AI's Q follows the code | ai bench: q_t at codes 0, trimmed and 63 at every corner | held, not cured: the whole Q of the inductor alone at 915 MHz runs from 8.6 (code 63, ff_hot) to over 100 and negative (a net negative loss at tt's trimmed code, -101); in the amplifier the fixed damping (R_D through the 30 x 30 um Cc) and the lag RTAU || CPT hold the bandwidth at 62-98 MHz at every corner's code | ai, all corners, extracted |
+| R3-3 The CG's noise at slow and hot | noise bench's shares at ss_hot | met: the CG device adds F - 1 = 0.84 at ss_hot (3.0 for the first circuit), the booster about 1.3 with its load | noise, ss_hot |
+| R3-8 Large signal | level bench | open, worse: the bench's reference run is 0.086 rad from AC (its check allows 0.05) and prints no figure; a side run with that check widened gave -1.09 dB and -1.56 % at -70 dBm: P1dB under -70 dBm (first circuit -58.3); the procedure's maximum level is now -80 dBm | level, tt; side run (doc/design_notes.md) |
+| R3-9 A DC feed into lx | the circuit: Cc (MIM) is the only element between the CG and lx, so M2 carries J2's current alone; ai bench's V(lx) from transients | met by construction: V(lx) 0.59-0.63 V at every corner; M2's current over the 30 mismatch samples was not printed by any bench | ai, all corners |
+| R3-10 The DC feed is the noise | noise bench's shares of CG, booster, R_D; S11 at every corner | met: the booster (gm_b about 27 mS, A about 2.3 at the CG gate) lets the CG run on 0.31 mA and R_D be 2 kohm; at ss_hot R_D adds F - 1 = 0.13; S11 -17.4 dB or better at every corner | noise, pads, extracted |
+| R3-11 Trim through gm1 alone | trim bench: f_lo, f_hi and the code at every corner | met: J2 stays on the code; f_lo / f_hi 623 / 1294 MHz at tt, codes 8 to 48 over the corners, 8 and 15 codes to spare at the ends (doc/error_budget.md) | trim, all corners, extracted |
+| R3-12 The CG's output conductance and headroom | a side deck (operating point at each corner's trimmed code, not committed): the CG's gds and Vds - Vdsat | met with a cascode MCC: output resistance about 0.16 Mohm (gds 0.14-0.28 mS under the cascode's gain of about 3); Vds - Vdsat 0.19 / 0.10 / 0.19 / 0.20 / 0.29 V (ss_hot 3 mV under the architecture's 0.1 V budget) | side deck, all corners |
+| R3-13 No fixed damping at ff_cold | step bench at codes 0, trimmed, 63; bw_mhz at every corner | met: ring ratio at ff_cold 0.0022 (worst of the three codes), bandwidth 90.6 MHz; with RTAU 0.74 kohm code 63 at ff_cold rang (1.03), hence RTAU 0.18 kohm with CPT 14 x 14 um | step, trim, extracted |
 | R3-4 RF supply decoupling | pads bench: supply_delta_db, the on-chip vdd swing against v(rf_in) at 915 MHz and the supply impedance (peak, and at 915 MHz), packaged against ideal supply; MRF 25 x nfet_01v8 500/2 um (about 200 pF) straight across vdd-vss, bulk 9 -> 18 x 200/10 um behind RDMP | met: supply_delta_db 0.183 at tt (was 0.472), 0.077 at ss_hot (0.354), 0.090 at ss_cold, 0.147 at ff_hot (0.357), 0.167 at ff_cold; gain packaged / ideal 18.68 / 18.82 dB at tt, 13.23 / 13.31 at ss_hot, 18.97 / 19.12 at ff_hot; worst S11 -14.83 / -14.65, -12.88 / -12.84, -19.26 / -19.28 dB; vdd swing 0.134 x v(rf_in) at tt (0.523); supply 0.86 ohm at 915 MHz (3.36), peak 4.87 ohm at 231 MHz (4.71 at 411 MHz with the bulk alone; 10.0 ohm, Q about 4, with MRF and 9 bulk units: a side deck under build/, not kept); added 43000 um2 of gate (MRF 25000, bulk 18000) | pads, all corners |
 | R3-5 AI test structure probed through Cc | pads bench: the structure's port at lx, its tank pin at vdd (AC ground); ai_srf, ai_qmax, ai_lmax as probed (pad), de-embedded (deemb) and intrinsic (intr); f0_deemb_err_pct | met: at tt SRF 737 / 892 / 892 MHz (pad / deemb / intr), Qmax 5.7 / 9.9 / 9.9, Lmax 246 / 327 / 327 nH (L 29 nH at 400 MHz), f0_deemb_err_pct 1.5e-6; at ss_hot SRF 725 / 869 / 869 MHz, Qmax 2.3 / 3.3 / 3.3, Lmax 72 / 88 / 88 nH; the as-probed SRF exists at every corner (724-744 MHz). Through Cc it was SRF 911 / 1007 / 1007 MHz, Qmax 0.007 / 1.67 / 1.67 at tt, and no as-probed SRF at ss_hot (de-embedded Qmax 0.095, Lmax 10 nH) | pads, all corners; make test |
 | R3-6 Two documentation folders | `git grep -nw --untracked 'doc[s]'`: no reference to the second folder left; the folder removed, its two files (review.md, design_notes.md) in doc/ | met: no hit | git grep |
