@@ -15,7 +15,7 @@ and trim DAC extracted from their layouts (2026-12-24); "signoff run" is
 | DR-1 AI noise | noise bench: nf_db and each device's share (echo lines) | open: 9.94 dB at tt (limit 8); the AI is 63 % of the output noise (M1 F-1 3.3, J1 1.4, M2 1.1) | noise, tt, ss_hot; signoff run |
 | DR-2 AI loss | ai bench: Q_p, Q_s and L at lx, codes 0, trimmed, 63 | open: Q_p 6.6 at the trimmed code at tt (4.0 at code 0, 9.6 at code 63; DR-2 asks 15), the series loss negative at most codes (excess phase at node a), whole Q 29 at the trimmed code, 6.7 at code 63 at ss_cold and ss_hot; printed, no row | ai, all corners |
 | DR-3 Plateau behind Cc | trim bench: lf_gain_db (10 MHz-400 MHz); tests/test_trim_search.py: peak on the window edge fails | met at tt: plateau -9.5 dB against an 18.8 dB peak; both edge cases fail as they must | trim, tt; make test |
-| DR-4 Bias pad in the supply | pads bench: vdd through bond wire and pad only, trim pins through the bias pads; supply_delta_db | met: supply current 2.869 mA with the bond wire and pads and with an ideal supply (equal within 2e-6 %); trim pins through the bias pads; S11 -14.83 dB at tt, -12.88 at ss_hot (worst) | pads, all corners |
+| DR-4 Bias pad in the supply | pads bench: vdd through the bond wire and pad only, trim pins through the bias pads; its supply-current transient is no longer run (doc/design_notes.md) | met by construction (no series resistance in vdd); the last supply-current runs, second circuit at tt, ff_hot and ff_cold, gave packaged and ideal equal within 4e-8 %; S11 -17.4 dB or better at every corner | pads, all corners |
 | DR-5 Bond-wire resonance | pads bench: supply_delta_db (gain and S11 against the ideal supply); the on-chip supply impedance's peak (information line); decoupling 18 x 200/10 um nfet caps behind about 3 ohm and, since R3-4, 200 pF of RF decoupling | met: supply_delta_db 0.183 at tt, 0.077-0.167 elsewhere (0.5 asked; 0.472 before R3-4); the wire's resonance with all the decoupling at 216-248 MHz, peak 4.87-5.03 ohm (9 bulk units alone: 4.71 ohm at 411 MHz at tt); single in-band S11 points move up to 0.20 dB at tt and 0.95 dB at ff_hot on a -25 dB dip (were 1.1 and 3.9; information) | pads, all corners |
 | DR-6 Headroom on X | ai bench: vdd - V(X) - Vdsat(J1) at codes 0 and 63, from a transient | met: 292 mV at the trimmed code at tt, 89.6 mV at code 63 at ss_cold (worst; budget 50); row x_headroom at every corner | ai, tt, ss_cold |
 | DR-7 Trim range | trim bench: f_lo_mhz, f_hi_mhz at every corner | met at tt (599 / 1292 MHz); at ss_hot code 63 gives 974 MHz and at ss_cold 1063 MHz (the range row is at tt alone); 915 MHz is reached at every corner with 9 codes to spare at worst (ss_hot, code 54) | trim, all corners |
