@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1120 -30 2 0 {name=l1001 sig_type=std_logic lab=ibst}
 C {devices/lab_pin.sym} 1120 30 2 0 {name=l1002 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l1003 sig_type=std_logic lab=ibst}
 C {devices/lab_pin.sym} 1120 0 2 0 {name=l1004 sig_type=std_logic lab=vss}
-T {booster reference diode on ibst (~20 uA): MB is 45 x MBD, same L} 1260 -20 0 0 0.2 0.2 {}
+T {booster reference diode on ibst (~20 uA): MB is 67 x MBD, same L} 1260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 160 0 0 {name=RBG W=0.35 L=98 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 160 0 0 {name=l1005 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 130 2 0 {name=l1006 sig_type=std_logic lab=bg}
@@ -72,7 +72,7 @@ T {booster gate feed ~90 kohm from MBD: DC only, bg AC-coupled from rf_in by CBI
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 320 0 0 {name=CBI model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 290 2 0 {name=l1008 sig_type=std_logic lab=bg}
 C {devices/lab_pin.sym} 1100 350 2 0 {name=l1009 sig_type=std_logic lab=rf_in}
-T {CBI ~2 pF rf_in to the booster gate: 0.84 of rf_in reaches bg past MB input and Miller capacitance; bottom plate on rf_in (low impedance)} 1260 300 0 0 0.2 0.2 {}
+T {CBI ~4 pF rf_in to the booster gate: 0.9 of rf_in reaches bg past MB input and Miller capacitance; bottom plate on rf_in (low impedance)} 1260 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 480 0 0 {name=MB W=270 L=0.25 nf=54 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,16 +81,16 @@ C {devices/lab_pin.sym} 1120 450 2 0 {name=l1010 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1120 510 2 0 {name=l1011 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 480 0 0 {name=l1012 sig_type=std_logic lab=bg}
 C {devices/lab_pin.sym} 1120 480 2 0 {name=l1013 sig_type=std_logic lab=vss}
-T {booster (R3-10): common source from rf_in, gm_b ~19 mS at ~1.3 mA in weak/moderate inversion (45 x MBD): its input noise counts (A/(1+A))^2 / (gm_b Rs)} 1260 460 0 0 0.2 0.2 {}
+T {booster (R3-10): common source from rf_in, gm_b ~27 mS at ~2.0 mA in weak/moderate inversion (67 x MBD): its input noise counts (A/(1+A))^2 / (gm_b Rs)} 1260 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 640 0 0 {name=RLB W=11.46 L=2.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 640 0 0 {name=l1014 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 610 2 0 {name=l1015 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 670 2 0 {name=l1016 sig_type=std_logic lab=bd}
-T {booster load ~150 ohm: A = gm_b R_LB ~2.8, ~2.1 at the CG gate at 915 MHz; same poly as the bias R_S, so A holds over corners} 1260 620 0 0 0.2 0.2 {}
+T {booster load ~110 ohm: A = gm_b R_LB ~3, ~2.3 at the CG gate at 915 MHz; same poly as the bias R_S, so A holds over corners} 1260 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 800 0 0 {name=CBO model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 770 2 0 {name=l1017 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1100 830 2 0 {name=l1018 sig_type=std_logic lab=bd}
-T {CBO ~2 pF booster drain to the CG gate: large against the gate and its Cgd Miller load from the tank; bottom plate on bd (150 ohm)} 1260 780 0 0 0.2 0.2 {}
+T {CBO ~2 pF booster drain to the CG gate: large against the gate and its Cgd; bottom plate on bd (110 ohm)} 1260 780 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 0 0 0 {name=p37 lab=ibst}
 C {devices/lab_pin.sym} -500 0 2 0 {name=l38 sig_type=std_logic lab=ibst}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MCC W=80 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 2220 -30 2 0 {name=l1001 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 2220 30 2 0 {name=l1002 sig_type=std_logic lab=cd}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l1003 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2220 0 2 0 {name=l1004 sig_type=std_logic lab=vss}
-T {cascode (R3-12): output resistance ~0.4 Mohm, so the tank impedance does not raise the input impedance (Zin = (1 + Z_tank/r_out)/gm_tot) and the tank does not reach the gate through Cgd} 2360 -20 0 0 0.2 0.2 {}
+T {cascode (R3-12): output resistance ~0.16 Mohm, so the tank impedance does not raise the input impedance (Zin = (1 + Z_tank/r_out)/gm_tot) and the tank does not reach the gate through Cgd} 2360 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 160 0 0 {name=RCT W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 160 0 0 {name=l1005 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2200 130 2 0 {name=l1006 sig_type=std_logic lab=vdd}
