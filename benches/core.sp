@@ -1,12 +1,12 @@
 Sontank core: the active inductor with its tank capacitor and the trim DAC, fed by the bias block, trimmed by the datasheet's procedure
 * The core alone: the inductor's lx port is the deck's rf_out, and its tank
 * pin is driven from the bench source rf_in through 1 kohm (a bench part of
-* about R_D's size; the inductor's Cc blocks DC, so the tank node's DC level
+* R_D's order; the inductor's Cc blocks DC, so the tank node's DC level
 * does not matter). The procedure (trim_search.inc) then finds the peak of
 * |v(rf_out)/v(rf_in)|, the core's own resonance at lx, and picks the code.
 * The bias block is not drawn and not a cell of signoff/core.toml: its
-* schematic netlist is included here. Its ib_cg and ib_buf outputs are left
-* open (their consumers are not part of the core); only ib_dac is used.
+* schematic netlist is included here. Its ib_cg, ib_buf and ib_bst outputs
+* are left open (their consumers are not part of the core); only ib_dac is used.
 .include build/xschem/bias.spice
 Vdd vdd 0 {vdd}
 * trim pins from {vdd}-level sources through 1 kohm, as amp_fixture.inc;
