@@ -4,8 +4,8 @@ BLOCKS := bias cg_input active_inductor trim_dac buffer mixer_load sontank
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem --tcl 'set undo_type memory'
 
-.PHONY: all netlists trim test clean layout layout-plots
-all: netlists trim
+.PHONY: all netlists model trim test clean layout layout-plots plots datasheet-runs datasheet-table linearity
+all: netlists model trim
 
 netlists: $(NETLISTS)
 
@@ -36,8 +36,53 @@ doc/plots/layout_%.png: build/layout/%.gds layout/plot.py
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py $< $@
 
+# The Verilog-A model, compiled by OpenVAF into an OSDI library for ngspice.
+model: build/model/sontank_model.osdi
+
+build/model/sontank_model.osdi: model/sontank_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
+
 trim: netlists layout
 	signoff sim signoff/sontank.toml trim --corner tt --samples 0 --out build/make
+
+# The datasheet. `plots`: its curves (doc/plots/*.png) from a whole run of
+# signoff/sontank.toml in build/signoff/sontank (extracted core); with
+# COMPRESSION_CSV=path also compression.png from the model bench's records.
+# `datasheet-runs`: the schematic figures, every block from its xschem
+# netlist, at the five locked corners. `datasheet-table`: the figure table of
+# $(DATASHEET) between its figures markers, from those runs (MODEL_RUN=folder
+# adds a model bench's run).
+SIGNOFF_RUN ?= build/signoff/sontank
+SCHEMATIC_RUN ?= build/datasheet/schematic
+MODEL_RUN ?=
+COMPRESSION_CSV ?=
+DATASHEET ?= doc/datasheet.md
+DATASHEET_BENCHES := trim noise pads step startup power
+CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+plots:
+	python3 sontank/plots.py $(SIGNOFF_RUN) --out doc/plots $(if $(COMPRESSION_CSV),--compression $(COMPRESSION_CSV))
+
+datasheet-runs: netlists
+	signoff sim signoff/sontank.toml $(DATASHEET_BENCHES) --schematic --corner $(CORNERS) --samples 0 -j 4 --out $(SCHEMATIC_RUN)
+
+datasheet-table:
+	python3 sontank/datasheet_table.py $(DATASHEET) --source "extracted core=$(SIGNOFF_RUN)" --source schematic=$(SCHEMATIC_RUN) $(if $(MODEL_RUN),--source model=$(MODEL_RUN))
+
+# The linearity records (longer than CI's runs): the model bench and the
+# level bench (transistor transients) at tt, then doc/linearity.md, generated
+# from that run: the model's compression against the transistors' (DR-12), its
+# two-tone IIP3 and its code sweep; and the compression plot's CSV. A failed
+# bench is written into the record; the target fails only when the record
+# can't be written.
+LINEARITY_RUN ?= build/linearity
+
+linearity: netlists layout model
+	-signoff sim signoff/sontank.toml model level --corner tt --samples 0 -j 2 --out $(LINEARITY_RUN)
+	python3 sontank/linearity.py $(LINEARITY_RUN) --doc doc/linearity.md --csv $(LINEARITY_RUN)/compression_all.csv
+	python3 sontank/plots.py $(SIGNOFF_RUN) --out doc/plots --only compression --compression $(LINEARITY_RUN)/compression_all.csv
 
 # The project's own tests: de-embedding, the measurements, the trim procedure
 # and peak finder on synthetic laws (tests/cases).

@@ -14,7 +14,8 @@ Sontank noise: noise figure at 915 MHz after trim, from .noise, 50 ohm source at
 * and trim-pin resistors (together under 0.2 % of the output noise at tt).
 * Echo lines, not figures: the ten largest contributors (share of the output
 * noise, and what each adds to F), the shares of each block, and the NF at
-* the trimmed code's own resonance.
+* the trimmed code's own resonance. Written for the datasheet's plots:
+* nf_curve.txt, the NF against frequency over 0.8-1.03 GHz (24 points).
 *
 * Hand check (tt, trimmed code 26, resonance 916.3 MHz; from a run of this
 * deck and of the same circuit with a 1 A ac current across each channel):
@@ -70,6 +71,37 @@ if $trim_ok = 1
         echo "noise: at the trimmed code $trim_code, at its own resonance $nf_res_hz Hz, the NF is $&nf_res dB"
       else
         echo "noise: no NF at the resonance of the trimmed code"
+      end
+* the NF against frequency for the datasheet (sontank/plots.py): 24 points,
+* 0.8-1.03 GHz, at the trimmed code, formed as in noise_measure.inc (the
+* source resistor's share rescaled to 290 K), written with the frequency
+* (Hz) to nf_curve.txt in the run's folder; echo lines only, no figure
+      delete all
+      set nc_prev = "$curplot"
+      noise v(rf_out) vrf lin 24 0.8e9 1.03e9 1
+      strcmp nc_same "$curplot" "$nc_prev"
+      if $nc_same = 0
+        echo "noise: error: the noise sweep 0.8-1.03 GHz made no plot; no nf_curve.txt"
+      else
+* a sweep of more than one point leaves the integrated-noise plot current;
+* the spectra are in the plot made just before it
+        setplot previous
+        let nc_tsrc = -1
+        let nc_nsrc = -1
+        let nc_tsrc = @rsrc[temp] + 273.15
+        let nc_ntot = onoise_spectrum ^ 2
+        let nc_nsrc = onoise_rsrc ^ 2
+        let nc_n = length(nc_nsrc)
+        if nc_n <> 24 or nc_tsrc <= 0 or vecmin(nc_nsrc) <= 0
+          echo "noise: error: the sweep has $&nc_n points (24 asked), source at $&nc_tsrc K; no nf_curve.txt"
+        else
+          let nc_nsrc290 = nc_nsrc * 290 / nc_tsrc
+          let nf_curve_db = 10 * log10((nc_ntot - nc_nsrc + nc_nsrc290) / nc_nsrc290)
+          set wr_singlescale
+          set wr_vecnames
+          wrdata nf_curve.txt nf_curve_db
+          echo "noise: wrote nf_curve.txt, $&nc_n points 0.8-1.03 GHz at the trimmed code $trim_code"
+        end
       end
     else
       echo "noise: the noise measurement at 915 MHz failed; no nf_db"

@@ -4,6 +4,8 @@ Sontank trim: the datasheet's trim procedure, the trimmed response, and all 64 c
 * sweep at that code gives the peak gain, the gain at 915 MHz and the -3 dB
 * band; a 10 MHz - 3 GHz sweep shows the low-frequency plateau behind Cc
 * (DR-3); then every code 0..63 gives the f0(code) curve and the best code.
+* Written for the datasheet's plots: gain_trimmed.txt, the trimmed sweep's
+* gain in dB (0.4-1.8 GHz); the f0(code) curve is the trim_sweep lines.
 .include build/xschem/sontank.spice
 .include benches/amp_fixture.inc
 Vrf src 0 dc 0 ac 1
@@ -31,6 +33,11 @@ if $trim_ok = 1
   let gain_db = db(gpk)
   let bw_mhz = (f_3hi - f_3lo) / 1e6
   print f0_err_pct code f0_mhz gain_db g915_db bw_mhz
+* the trimmed gain curve for the datasheet (sontank/plots.py): frequency (Hz)
+* and |v(rf_out)/v(rf_in)| (dB) of this 1 MHz sweep, in the run's folder
+  set wr_singlescale
+  set wr_vecnames
+  wrdata gain_trimmed.txt gdb
   ac dec 100 10e6 3e9
   let gl = db(v(rf_out)/v(rf_in))
   meas ac lf_gain_db max gl from=10e6 to=400e6

@@ -53,7 +53,7 @@ COMPARE_CODES = (0, 32, 63)
 FREQ_GRID = (0.45e9, 0.55e9, 0.65e9, 0.75e9, 0.85e9, 0.95e9, 1.05e9, 1.15e9,
              1.3e9, 1.45e9, 1.6e9, 1.8e9)
 B_UNITS = 40           # the DAC's always-on base units (trim_search.inc's trim_b)
-BIAS_NODES = ("vdd", "rf_in", "xdut.tank", "xdut.lx", "xdut.xai.x", "xdut.xai.xg",
+BIAS_NODES = ("vdd", "rf_in", "rf_out", "xdut.tank", "xdut.lx", "xdut.xai.x", "xdut.xai.xg",
               "xdut.xai.a", "xdut.xcg.g", "xdut.xcg.cd")
 BIAS_TOL = 5e-3        # V: transient against operating point
 DEVICES = {            # name: (schematic netlist, instance, d, g, s, b as bias nodes)
@@ -130,10 +130,33 @@ def device_line(block, instance):
 
 # ---------------------------------------------------------------- decks
 
+def procedure_lines(who, trim_tag, res_tag, trim_code):
+    """Control lines: the procedure (trim_search.inc), then the resonance at
+    the compared codes and at trim_code, each echoed under its tag."""
+    codes = " ".join(str(c) for c in COMPARE_CODES)
+    return f"""set trim_b = {B_UNITS}
+.include {ROOT}/benches/trim_search.inc
+if $trim_ok = 0
+  echo "MODEL_FAIL the procedure failed on the {who}"
+  quit 1
+end
+echo "{trim_tag} $trim_code $trim_f0"
+* the resonance at the compared codes
+foreach mc {codes} {trim_code}
+  set rs_c = $mc
+.include {ROOT}/benches/resonance.inc
+  if $rs_ok = 0
+    echo "MODEL_FAIL no resonance at code $mc on the {who}"
+    quit 1
+  end
+  echo "{res_tag} $mc $rs_f $rs_gpk"
+end"""
+
+
 def transistor_deck(run_dir, header, netlist):
     holders = "\n".join(f"Ch{k} {node} h{k} 1e-21\nVh{k} h{k} 0 dc 0 ac 0"
                         for k, node in enumerate(("rf_in", "xdut.tank", "xdut.lx", "xdut.xai.x"), 1))
-    saves = " ".join(BIAS_NODES) + " rf_out i(vh1) i(vh2) i(vh3) i(vh4)"
+    saves = " ".join(BIAS_NODES) + " i(vh1) i(vh2) i(vh3) i(vh4)"
     bias_meas = "\n".join(
         f"  meas tran bt{k} avg v({n}) from=80n to=100n\n"
         f"  echo \"MODEL_BIAS {n} $&bt{k}\"" for k, n in enumerate(BIAS_NODES))
@@ -147,36 +170,20 @@ def transistor_deck(run_dir, header, netlist):
 .include {run_dir}/top.spice
 .include {ROOT}/benches/amp_fixture.inc
 Vrf src 0 dc 0 ac 1
-* holders for the admittance matrix: open (1e-21 F) until step 3
+* holders for the admittance matrix: open (1e-21 F) until they are used
 {holders}
 .control
 set num_threads=1
 save {saves}
-set trim_b = {B_UNITS}
-.include {ROOT}/benches/trim_search.inc
-if $trim_ok = 0
-  echo "MODEL_FAIL the procedure failed on the transistors"
-  quit 1
-end
-echo "MODEL_TRIM $trim_code $trim_f0"
-* 1. the resonance at the compared codes
-foreach mc {' '.join(str(c) for c in COMPARE_CODES)} $trim_code
-  set rs_c = $mc
-.include {ROOT}/benches/resonance.inc
-  if $rs_ok = 0
-    echo "MODEL_FAIL no resonance at code $mc on the transistors"
-    quit 1
-  end
-  echo "MODEL_RES $mc $rs_f $rs_gpk"
-end
-* 2. the bias at the trimmed code, from a transient and from the operating point
+{procedure_lines("transistors", "MODEL_TRIM", "MODEL_RES", "$trim_code")}
+* the bias at the trimmed code, from a transient and from the operating point
 set tc_code = $trim_code
 .include {ROOT}/benches/trim_code.inc
 tran 0.1n 100n
 {bias_meas}
 op
 {op_echo}
-* 3. the admittance matrix, holders on
+* the admittance matrix, holders on
 alter vrf ac = 0
 alter ch1 = 100n
 alter ch2 = 100n
@@ -261,22 +268,7 @@ Vrf src 0 dc 0 ac 1
 pre_osdi {ROOT}/build/model/sontank_model.osdi
 set num_threads=1
 save rf_in rf_out vdd
-set trim_b = {B_UNITS}
-.include {ROOT}/benches/trim_search.inc
-if $trim_ok = 0
-  echo "MODEL_FAIL the procedure failed on the model"
-  quit 1
-end
-echo "MODEL_MTRIM $trim_code $trim_f0"
-foreach mc {' '.join(str(c) for c in COMPARE_CODES)} {trim_code}
-  set rs_c = $mc
-.include {ROOT}/benches/resonance.inc
-  if $rs_ok = 0
-    echo "MODEL_FAIL no resonance at code $mc on the model"
-    quit 1
-  end
-  echo "MODEL_MRES $mc $rs_f $rs_gpk"
-end
+{procedure_lines("model", "MODEL_MTRIM", "MODEL_MRES", trim_code)}
 * the code sweep: f0, peak gain and the -3 dB band at every code
 set sw_c = 0
 while $sw_c < 64
@@ -454,7 +446,8 @@ def main():
         if abs(bias[node] - bias_op[node]) > BIAS_TOL:
             raise BenchError(f"{node}: transient {bias[node]:.4f} V against operating point "
                              f"{bias_op[node]:.4f} V")
-    print(f"model: transistors trimmed to code {code_t} ({f_trim / 1e6:.2f} MHz)")
+    print(f"model: transistors trimmed to code {code_t} ({f_trim / 1e6:.2f} MHz); bias from the "
+          f"transient: " + ", ".join(f"{n} {bias[n]:.4f} V" for n in BIAS_NODES))
 
     # 2. devices
     dev_lines = deck("dev.sp", device_deck(run_dir, header, bias))
