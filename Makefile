@@ -52,11 +52,10 @@ trim: netlists layout
 # COMPRESSION_CSV=path also compression.png from the model bench's records.
 # `datasheet-runs`: the schematic figures, every block from its xschem
 # netlist, at the five locked corners. `datasheet-table`: the figure table of
-# $(DATASHEET) between its figures markers, from those runs (MODEL_RUN=folder
-# adds a model bench's run).
+# $(DATASHEET) between its figures markers, from those runs; the model
+# bench's rows of the whole run (model_agreement, iip3) in a group of their own.
 SIGNOFF_RUN ?= build/signoff/sontank
 SCHEMATIC_RUN ?= build/datasheet/schematic
-MODEL_RUN ?=
 COMPRESSION_CSV ?=
 DATASHEET ?= doc/datasheet.md
 DATASHEET_BENCHES := trim noise pads step startup power
@@ -68,8 +67,10 @@ plots:
 datasheet-runs: netlists
 	signoff sim signoff/sontank.toml $(DATASHEET_BENCHES) --schematic --corner $(CORNERS) --samples 0 -j 4 --out $(SCHEMATIC_RUN)
 
+MODEL_ROWS := model_agreement,iip3
+
 datasheet-table:
-	python3 sontank/datasheet_table.py $(DATASHEET) --source "extracted core=$(SIGNOFF_RUN)" --source schematic=$(SCHEMATIC_RUN) $(if $(MODEL_RUN),--source model=$(MODEL_RUN))
+	python3 sontank/datasheet_table.py $(DATASHEET) --source "extracted core=$(SIGNOFF_RUN)!$(MODEL_ROWS)" --source schematic=$(SCHEMATIC_RUN) --source "model=$(SIGNOFF_RUN)@$(MODEL_ROWS)"
 
 # The linearity records (longer than CI's runs): the model bench and the
 # level bench (transistor transients) at tt, then doc/linearity.md, generated

@@ -82,14 +82,18 @@ def env(name):
 
 
 def run_ngspice(deck_path, run_dir):
+    """Run one deck; its echo lines are read from stdout (DECK.log). ngspice's
+    notes and warnings go to stderr (DECK.err): written to the same file they
+    break into the middle of echo lines."""
     log_path = deck_path[:-3] + ".log"
-    with open(log_path, "w") as log:
+    err_path = deck_path[:-3] + ".err"
+    with open(log_path, "w") as log, open(err_path, "w") as err:
         rc = subprocess.call(["ngspice", "-b", deck_path], cwd=run_dir,
-                             stdout=log, stderr=subprocess.STDOUT)
+                             stdout=log, stderr=err)
     with open(log_path, errors="replace") as fh:
         lines = fh.read().splitlines()
     if rc != 0:
-        raise BenchError(f"ngspice exited {rc} on {deck_path} (log {log_path})")
+        raise BenchError(f"ngspice exited {rc} on {deck_path} (log {log_path}, {err_path})")
     fails = [line for line in lines if line.startswith("MODEL_FAIL")]
     if fails:
         raise BenchError(f"{deck_path}: {fails[0]} (log {log_path})")

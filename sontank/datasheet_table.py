@@ -2,7 +2,7 @@
 
 Run from the project root:
 
-    python3 sontank/datasheet_table.py FILE.md --source [LABEL=]RUN [--source ...]
+    python3 sontank/datasheet_table.py FILE.md --source [LABEL=]RUN[@ROWS|!ROWS] [--source ...]
 
 Each RUN is a folder that `signoff run` or `signoff sim ... --out RUN` left;
 its RUN/spec/values.csv has the header row,where,value,unit,netlist and one
@@ -19,6 +19,10 @@ line, "ROW (sigma/mean of 30 samples)", in the corner's column; the samples
 of a row make one line, "ROW (each sample)", whose cell gives the smallest
 and largest value and the count, "0.3987 to 0.6545 (30)", at that corner.
 Nothing is judged here: signoff holds each value to its limit.
+RUN@ROWS (rows with commas between them) takes only those rows of the run,
+RUN!ROWS all but those: so one run's model rows (the model bench's) can
+stand in a group of their own, named 'model', beside the transistors' rows
+of the same run; a named row the run does not hold stops the script.
 
 The table replaces what stands between the lines `<!-- figures:begin -->`
 and `<!-- figures:end -->` of FILE.md (each must be there once, begin first);
@@ -54,9 +58,11 @@ class Source:
     values[(line, column)] = float, or samples[(line, column)] = {n: float};
     units[line]; lines and columns in file order."""
 
-    def __init__(self, label, run):
+    def __init__(self, label, run, only=None, without=None):
         self.label = label
         self.run = run
+        self.only = only
+        self.without = without
         self.path = os.path.join(run, "spec", "values.csv")
         self.lines = []
         self.columns = []
@@ -84,9 +90,10 @@ def place(row, where):
     return row, where, None
 
 
-def read_values(label, run):
-    """Read RUN/spec/values.csv strictly into a Source."""
-    src = Source(label, run)
+def read_values(label, run, only=None, without=None):
+    """Read RUN/spec/values.csv strictly into a Source (only the rows in
+    `only`, or all but those in `without`, when given)."""
+    src = Source(label, run, only, without)
     if not os.path.isfile(src.path):
         raise TableError(f"{src.path}: missing file")
     with open(src.path, newline="", encoding="utf-8") as fh:
@@ -108,6 +115,8 @@ def read_values(label, run):
             raise TableError(f"{src.path}:{number}: value is not a number: '{value}'") from None
         if not math.isfinite(x):
             raise TableError(f"{src.path}:{number}: value is not finite: '{value}'")
+        if (only is not None and row not in only) or (without is not None and row in without):
+            continue
         line, column, sample = place(row, where)
         if sample is None:
             if (line, column) in src.values:
@@ -128,6 +137,10 @@ def read_values(label, run):
             src.columns.append(column)
     if not src.values and not src.samples:
         raise TableError(f"{src.path}: no figures")
+    named = set(only or ()) | set(without or ())
+    held = {line.split(" (")[0] for line in src.lines} if only is not None else None
+    if only is not None and not named <= held:
+        raise TableError(f"{src.path}: no row {', '.join(sorted(named - held))}")
     return src
 
 
@@ -205,18 +218,30 @@ def replace_section(path, lines):
 
 
 def parse_source(text):
+    """'[LABEL=]RUN[@ROWS|!ROWS]' -> (label, run, only, without)."""
     label, sep, run = text.partition("=")
     if not sep:
         label, run = "", text
-    if not run:
+    only = without = None
+    for mark in ("@", "!"):
+        if mark in run:
+            run, rows = run.split(mark, 1)
+            names = [r.strip() for r in rows.split(",") if r.strip()]
+            if not names:
+                raise TableError(f"--source '{text}': no row after '{mark}'")
+            if mark == "@":
+                only = names
+            else:
+                without = names
+    if not run.strip():
         raise TableError(f"--source '{text}': no run folder")
-    return label.strip(), run.strip()
+    return label.strip(), run.strip(), only, without
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="The datasheet's figure table from signoff's values.csv files.")
     ap.add_argument("markdown", help="the markdown file with the figures markers")
-    ap.add_argument("--source", action="append", default=[], metavar="[LABEL=]RUN",
+    ap.add_argument("--source", action="append", default=[], metavar="[LABEL=]RUN[@ROWS|!ROWS]",
                     help="a signoff output folder (RUN/spec/values.csv); one column group each, in order")
     args = ap.parse_args(argv)
     try:

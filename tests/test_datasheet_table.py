@@ -95,3 +95,19 @@ def test_missing_values_and_markers_fail(tmp_path):
     a = make_run(tmp_path, "ext", "table_values.csv")
     res, text = run_table(tmp_path, a, doc="# Datasheet\n<!-- figures:begin -->\n")
     assert res.returncode == 1 and "figures:end" in res.stderr
+
+
+def test_rows_of_one_run_in_their_own_group(tmp_path):
+    # the model bench's rows of a run stand apart from its transistor rows
+    a = make_run(tmp_path, "ext", "table_values.csv")
+    res, text = run_table(tmp_path, f"extracted core={a}!tuned_gain", f"model={a}@tuned_gain")
+    assert res.returncode == 0, res.stderr
+    rows = table(text)
+    assert f"model: {a}" in rows[0]
+    assert cell(rows, "tuned_gain", 0, "tt") == "not run"
+    assert cell(rows, "tuned_gain", 1, "tt") == "30.26"
+    assert cell(rows, "resonance", 0, "tt") == "0.5958"
+    assert cell(rows, "resonance", 1, "tt") == "not run"
+    # a named row the run does not hold fails
+    res, _ = run_table(tmp_path, f"model={a}@no_such_row")
+    assert res.returncode != 0

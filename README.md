@@ -12,7 +12,10 @@ This is the second circuit: every block as transistors (xschem schematics);
 the active inductor and the trim DAC are drawn in Magic Tcl (layout/) and
 every bench simulates them extracted from their layouts. The bias, the
 common gate, the buffer and the top-level routes are schematics, the routes
-with estimated wire loads.
+with estimated wire loads. A Verilog-A model (model/sontank_model.va,
+compiled by OpenVAF) takes its parameters from block simulations at each
+corner and carries the code sweep, compression and IIP3 records. The
+datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -97,10 +100,10 @@ doc/design_notes.md).
   `signoff help`). It runs every bench at every corner and holds each figure
   to the specification. Only its last line `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means what failed is all in signoff/pending.
-- xschem, ngspice 45, Magic, netgen and KLayout, the sky130A kit under
-  `$PDK_ROOT`, GNU make,
+- xschem, ngspice 45 (with OSDI), OpenVAF (the Verilog-A compiler), Magic,
+  netgen and KLayout, the sky130A kit under `$PDK_ROOT`, GNU make,
   Python 3.11 with the packages of requirements.txt (scikit-rf, NumPy,
-  pytest), grep and sed.
+  matplotlib, pytest), grep and sed.
 
 ## Set up and run
 
@@ -112,19 +115,28 @@ bash .ci/run
 ```
 
 `.ci/run` builds the netlists from the schematics, draws the core (`make
-layout`: layout/*.tcl to build/layout/*.gds), runs `make test` (pytest:
-de-embedding, the noise, ring, power and level measurements, the trim procedure and
-peak finder on synthetic laws) and then `signoff run` whole on
-signoff/sontank.toml and signoff/core.toml. Outside CI: `make layout-plots`
-(the layout PNGs), and the crossings/ configurations (doc/crossings.md,
-doc/error_budget.md). `make` builds the netlists and runs the trim bench at tt.
+layout`: layout/*.tcl to build/layout/*.gds), compiles the model (`make
+model`: model/sontank_model.va to build/model/sontank_model.osdi), runs
+`make test` (pytest: de-embedding, the noise, ring, power and level
+measurements, the trim procedure and peak finder on synthetic laws, the
+model's extraction and linearity measurements, the datasheet's plots and
+table) and then `signoff run` whole on signoff/sontank.toml and
+signoff/core.toml. Outside CI: `make linearity` (the model bench and the
+level bench at tt, written into doc/linearity.md), `make plots`,
+`make datasheet-runs` and `make datasheet-table` (the datasheet's curves and
+figure table, doc/datasheet.md), `make layout-plots` (the layout PNGs), and
+the crossings/ configurations (doc/crossings.md, doc/error_budget.md).
+`make` builds the netlists and the model and runs the trim bench at tt.
 
 ## Layout of the repository
 
 xschem/ schematics and xschemrc; layout/ Magic Tcl of the drawn core and
-the plot script; crossings/ configurations of corners outside the locked
-list; benches/ ngspice decks, the procedure and
-the pads post script; sontank/ Python (de-embedding and one-port figures);
+the plot script; model/ the Verilog-A model, its fixture and the model
+bench (parameter extraction); crossings/ configurations of corners outside
+the locked list; benches/ ngspice decks, the procedure and
+the pads post script; sontank/ Python (de-embedding and one-port figures,
+the model's extraction and linearity measurements, the datasheet's plots
+and table);
 tests/ (cases/ the project's test inputs); signoff/ the configuration, the
 locked limits copy and the pending list; doc/ the one documentation
 folder (notes and reviews).

@@ -397,3 +397,38 @@ resonance already at -70 dBm, -5.9 dB at -60 dBm: the tank compresses
 earlier than in the first circuit (P1dB under -70 dBm against -58.3), since
 the gain to lx rose by about 13 dB and M2 runs on 33 uA. The procedure's
 maximum input level is -80 dBm (README).
+
+## Model and linearity
+
+**The model's Taylor terms ran away in a transient.** The first model had
+each transconductor as gm (v + k2 v^2 + k3 v^3) with the device's
+coefficients at its bias (M1: k2 8.9 /V, k3 38 /V^2; M2: 8.6 /V, 34 /V^2 at
+tt). At -50 dBm and above its one-tone transients stopped with 'timestep too
+small' at rf_out: the cubic grows without bound (both k3 positive, as in weak
+and moderate inversion) and X swings about ten times lx. Fix: the series is
+kept within +-0.1 V (the sweep that fits it spans +-40 mV) and continued on
+its slope beyond, and each device's whole current Id + i is floored at zero
+by a smooth floor (width Id / 50): the cut-off that clips the real device.
+The small-signal response is unchanged (the floor's slope at the bias is
+1 - 2e-22).
+
+**The level bench's reference was not small-signal.** With the second
+circuit's gain the tank already detunes at -80 dBm: a run of the level bench
+with levels from -100 dBm (tt, extracted core) gave a transient at -100 dBm
+within 0.009 rad and 0.15 % of AC, and a phase turn of -0.26 % of resonance
+at -80 dBm against it, the 0.077 rad that the earlier -80 dBm reference
+showed against AC. Fix: the reference is -100 dBm (benches/level.sp, levels
+-100 to -60 dBm; the check against AC is unchanged). The bench now prints its
+figures: -1.82 % of resonance and -1.08 dB at -70 dBm, P1dB -70.7 dBm; rows
+trim_level_detune and input_p1db stay missed (signoff/pending), and the
+procedure's stated maximum input level is -80 dBm.
+
+**Model parameters at one fixed frequency missed the end codes.** The
+admittance matrix of rf_in, tank, lx and X taken at 915 MHz for every code
+put the model's resonance 3.5 % low at code 0 (619 MHz) and 2.5 % high at
+code 63 (1286 MHz) at tt: the gyrator's elements vary with frequency (the
+cascode node and the lag at M2's gate turn gm1's and gm2's phase). Fix: each
+code's elements are taken at the resonance that they themselves predict, a
+fixed point from 915 MHz over a grid of 0.45-1.8 GHz (the transistors'
+resonance is not used). With the DAC's law over codes 0, 16, 32, 48 and 63 the
+worst difference at codes 0, 32, 63 and the trimmed code is 0.97 % at tt.
