@@ -64,8 +64,11 @@ CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 plots:
 	python3 sontank/plots.py $(SIGNOFF_RUN) --out doc/plots $(if $(COMPRESSION_CSV),--compression $(COMPRESSION_CSV))
 
+# (the schematic alone does not trim at the fast corners, doc/error_budget.md:
+# signoff sim then exits non-zero, its runs stay in the folder and the table
+# shows what they did not print as 'not run')
 datasheet-runs: netlists
-	signoff sim signoff/sontank.toml $(DATASHEET_BENCHES) --schematic --corner $(CORNERS) --samples 0 -j 4 --out $(SCHEMATIC_RUN)
+	-signoff sim signoff/sontank.toml $(DATASHEET_BENCHES) --schematic --corner $(CORNERS) --samples 0 -j 4 --out $(SCHEMATIC_RUN)
 
 MODEL_ROWS := model_agreement,iip3
 

@@ -353,7 +353,7 @@ def read_columns(path, ncols):
                 continue
             if len(fields) != ncols:
                 raise BenchError(f"{path}:{number}: {len(fields)} columns, expected {ncols}")
-            rows.append([mf._number(x, f"{path}:{number}") for x in fields])
+            rows.append([mf.field_number(x, f"{path}:{number}") for x in fields])
     if len(rows) < 16:
         raise BenchError(f"{path}: {len(rows)} rows")
     return [list(col) for col in zip(*rows)]

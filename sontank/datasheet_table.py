@@ -35,10 +35,13 @@ as it was.
 
 import argparse
 import csv
-import math
 import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from sontank.errors import finite_number  # noqa: E402
 
 HEADER = ("row", "where", "value", "unit", "netlist")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
@@ -109,12 +112,7 @@ def read_values(label, run, only=None, without=None):
         row, where, value, unit, _netlist = (f.strip() for f in fields)
         if not row or not where:
             raise TableError(f"{src.path}:{number}: empty row or where")
-        try:
-            x = float(value)
-        except ValueError:
-            raise TableError(f"{src.path}:{number}: value is not a number: '{value}'") from None
-        if not math.isfinite(x):
-            raise TableError(f"{src.path}:{number}: value is not finite: '{value}'")
+        x = finite_number(value, f"{src.path}:{number}: value", TableError)
         if (only is not None and row not in only) or (without is not None and row in without):
             continue
         line, column, sample = place(row, where)

@@ -1,8 +1,11 @@
-"""Exceptions of the Sontank measurement code.
+"""Exceptions of the Sontank measurement code, and the one number parser
+that raises them.
 
 Every check raises one of these; a caller (benches/pads_post.py) turns any of
 them into a non-zero exit with the message, and never into a default value.
 """
+
+import math
 
 
 class DeembedError(Exception):
@@ -23,3 +26,15 @@ class StandardsError(DeembedError):
 class FigureError(DeembedError):
     """A figure that the data cannot give: no self-resonance in the sweep,
     no inductive points below it, a band the sweep does not cover."""
+
+
+def finite_number(text, where, error=InputError):
+    """float(text); raises `error` naming `where` when text is not a finite
+    number (a garbled field, NaN or inf is never read as a value)."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: not a number: '{text}'") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: not finite: '{text}'")
+    return value

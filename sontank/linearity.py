@@ -22,23 +22,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from sontank.errors import InputError  # noqa: E402
+from sontank.errors import InputError, finite_number  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 LEVEL_REF = re.compile(r"^level: (-?\d+) dBm: fundamental gain (\S+) V/V, phase (\S+) rad")
 TWO_TONE = re.compile(r"^model: two tones at (-?\d+) dBm each: fundamental (\S+) V, IM3 (\S+) V, "
                       r"IIP3 (\S+) dBm$")
 COMPARE = (-70, -60)
-
-
-def _float(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"{where}: not a number: '{text}'") from None
-    if not math.isfinite(value):
-        raise InputError(f"{where}: not finite: '{text}'")
-    return value
 
 
 def read_lines(path):
@@ -54,7 +44,7 @@ def figures(lines, where):
     for number, line in enumerate(lines, 1):
         m = FIGURE.match(line.strip())
         if m:
-            out[m.group(1)] = _float(m.group(2), f"{where}:{number}")
+            out[m.group(1)] = finite_number(m.group(2), f"{where}:{number}")
     return out
 
 
@@ -71,8 +61,8 @@ def read_compression(path):
         for number, row in enumerate(reader, 2):
             if None in row.values() or row["source"] != "model":
                 raise InputError(f"{path}:{number}: a short row or a source other than model")
-            rows.append((_float(row["pin_dbm"], f"{path}:{number}"),
-                         _float(row["gain_db"], f"{path}:{number}")))
+            rows.append((finite_number(row["pin_dbm"], f"{path}:{number}"),
+                         finite_number(row["gain_db"], f"{path}:{number}")))
     if len(rows) < 2 or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
         raise InputError(f"{path}: fewer than two levels, or levels not increasing")
     return rows
@@ -90,7 +80,7 @@ def read_sweep(path):
         for number, row in enumerate(reader, 2):
             if None in row.values():
                 raise InputError(f"{path}:{number}: a short row")
-            rows.append(tuple(_float(row[k], f"{path}:{number}")
+            rows.append(tuple(finite_number(row[k], f"{path}:{number}")
                               for k in ("code", "f0_hz", "q_loaded", "peak_gain")))
     if [int(r[0]) for r in rows] != list(range(64)):
         raise InputError(f"{path}: the codes are not 0..63 in order")
@@ -112,7 +102,7 @@ def transistor_levels(lines):
     for line in lines:
         m = LEVEL_REF.match(line.strip())
         if m:
-            ref = (int(m.group(1)), 20 * math.log10(_float(m.group(2), "level reference")))
+            ref = (int(m.group(1)), 20 * math.log10(finite_number(m.group(2), "level reference")))
     errors = [line.strip() for line in lines if line.strip().startswith("level: error")]
     comp = {}
     for name, value in figures(lines, "level run.log").items():
@@ -135,8 +125,8 @@ def report(run, doc_path, csv_path, now=None):
     comp_model = read_compression(os.path.join(model_dir, "compression.csv"))
     sweep = read_sweep(os.path.join(model_dir, "model_sweep.csv"))
     tones = [TWO_TONE.match(line.strip()) for line in mlog]
-    tones = [(int(m.group(1)), _float(m.group(2), "two tones"), _float(m.group(3), "two tones"),
-              _float(m.group(4), "two tones")) for m in tones if m]
+    tones = [(int(m.group(1)), finite_number(m.group(2), "two tones"), finite_number(m.group(3), "two tones"),
+              finite_number(m.group(4), "two tones")) for m in tones if m]
     if len(tones) != 2:
         raise InputError(f"{len(tones)} two-tone lines in the model's log, expected 2")
     ref, comp_tr, errors = transistor_levels(read_lines(os.path.join(level_dir, "run.log")))

@@ -26,7 +26,7 @@ import math
 
 import numpy as np
 
-from sontank.errors import DeembedError
+from sontank.errors import DeembedError, finite_number
 
 NODES = ("rf_in", "tank", "lx", "x")
 OUT_ROW = 4                  # row of the Y table that holds v(rf_out) per driven volt
@@ -38,14 +38,9 @@ class ModelFitError(DeembedError):
     """A model parameter or a linearity figure that the inputs cannot give."""
 
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ModelFitError(f"{where}: not a number: '{text}'") from None
-    if not math.isfinite(value):
-        raise ModelFitError(f"{where}: not finite: '{text}'")
-    return value
+def field_number(text, where):
+    """A finite number, or ModelFitError naming where."""
+    return finite_number(text, where, ModelFitError)
 
 
 def tagged(lines, tag):
@@ -69,17 +64,17 @@ def read_y(lines, tag="MODEL_Y"):
         where = f"{tag} line {number}"
         if len(fields) != 6:
             raise ModelFitError(f"{where}: {len(fields)} fields, expected 6")
-        code = _number(fields[0], where)
-        freq = _number(fields[1], where)
-        drive = _number(fields[2], where)
-        row = _number(fields[3], where)
+        code = field_number(fields[0], where)
+        freq = field_number(fields[1], where)
+        drive = field_number(fields[2], where)
+        row = field_number(fields[3], where)
         if code != int(code) or not 0 <= code <= 63:
             raise ModelFitError(f"{where}: code {fields[0]} is no code 0..63")
         if drive not in (1, 2, 3, 4) or row not in (1, 2, 3, 4, 5):
             raise ModelFitError(f"{where}: drive {fields[2]} or row {fields[3]} out of range")
         if freq <= 0:
             raise ModelFitError(f"{where}: frequency {fields[1]} is not positive")
-        value = complex(_number(fields[4], where), _number(fields[5], where))
+        value = complex(field_number(fields[4], where), field_number(fields[5], where))
         key = (int(code), freq)
         cell = (int(row) - 1, int(drive) - 1)
         seen.setdefault(key, set())

@@ -61,7 +61,7 @@ import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
 from sontank.deembed import Z0, deembed_chain, extract_pad  # noqa: E402
-from sontank.errors import DeembedError, InputError  # noqa: E402
+from sontank.errors import DeembedError, InputError, finite_number  # noqa: E402
 from sontank.oneport import S11_BAND_HZ  # noqa: E402
 from sontank.wrdata import read_wrdata_s11  # noqa: E402
 
@@ -99,13 +99,7 @@ def run_file(run, bench, corner, name):
 
 
 def _number(text, path, line):
-    try:
-        x = float(text)
-    except ValueError:
-        raise PlotError(f"{path}:{line}: not a number: '{text}'") from None
-    if not math.isfinite(x):
-        raise PlotError(f"{path}:{line}: not finite: '{text}'")
-    return x
+    return finite_number(text, f"{path}:{line}", PlotError)
 
 
 def read_wrdata_real(path, name):
@@ -263,20 +257,32 @@ def _save(fig, ax, path):
 # it: all inputs are read before the first PNG is written, so a missing file
 # leaves doc/plots as it was.
 
-def load_gain(run, corners, what, out):
-    curves = [(c, run_file(run, "trim", c, "gain_trimmed.txt")) for c in corners]
-    data = [(c, read_wrdata_real(p, "gdb")) for c, p in curves]
-    note = caption(run, [p for _, p in curves], what)
+def _load_curves(run, corners, what, out, src, title, axes, png):
+    """One curve a corner from a wrdata file: src = (bench, file, vector),
+    axes = (x scale, x label, y label, point markers)."""
+    bench, fname, vec = src
+    xscale, xlabel, ylabel, markers = axes
+    files = [(c, run_file(run, bench, c, fname)) for c in corners]
+    data = [(c, read_wrdata_real(p, vec)) for c, p in files]
+    note = caption(run, [p for _, p in files], what)
 
     def draw():
-        fig, ax = _figure("Gain after trim, rf_in to rf_out (mixer load)", note)
-        for c, (f, g) in data:
-            ax.plot(f / 1e9, g, linewidth=1.0, label=c)
-        ax.axvline(F_TARGET / 1e9, color="0.5", linestyle=":", linewidth=0.8)
-        ax.set_xlabel("frequency (GHz)")
-        ax.set_ylabel("|v(rf_out) / v(rf_in)| (dB)")
-        _save(fig, ax, os.path.join(out, "gain_vs_frequency.png"))
+        fig, ax = _figure(title, note)
+        for c, (f, y) in data:
+            style = {"marker": ".", "markersize": 3} if markers else {}
+            ax.plot(f / xscale, y, linewidth=1.0, label=c, **style)
+        ax.axvline(F_TARGET / xscale, color="0.5", linestyle=":", linewidth=0.8)
+        ax.set_xlabel(xlabel)
+        ax.set_ylabel(ylabel)
+        _save(fig, ax, os.path.join(out, png))
     return draw
+
+
+def load_gain(run, corners, what, out):
+    return _load_curves(run, corners, what, out, ("trim", "gain_trimmed.txt", "gdb"),
+                        "Gain after trim, rf_in to rf_out (mixer load)",
+                        (1e9, "frequency (GHz)", "|v(rf_out) / v(rf_in)| (dB)", False),
+                        "gain_vs_frequency.png")
 
 
 def load_f0(run, corners, what, out):
@@ -303,19 +309,10 @@ def load_f0(run, corners, what, out):
 
 
 def load_nf(run, corners, what, out):
-    curves = [(c, run_file(run, "noise", c, "nf_curve.txt")) for c in corners]
-    data = [(c, read_wrdata_real(p, "nf_curve_db")) for c, p in curves]
-    note = caption(run, [p for _, p in curves], what)
-
-    def draw():
-        fig, ax = _figure("Noise figure at the trimmed code, 50 ohm source at 290 K", note)
-        for c, (f, nf) in data:
-            ax.plot(f / 1e6, nf, linewidth=1.0, marker=".", markersize=3, label=c)
-        ax.axvline(F_TARGET / 1e6, color="0.5", linestyle=":", linewidth=0.8)
-        ax.set_xlabel("frequency (MHz)")
-        ax.set_ylabel("NF (dB)")
-        _save(fig, ax, os.path.join(out, "nf_vs_frequency.png"))
-    return draw
+    return _load_curves(run, corners, what, out, ("noise", "nf_curve.txt", "nf_curve_db"),
+                        "Noise figure at the trimmed code, 50 ohm source at 290 K",
+                        (1e6, "frequency (MHz)", "NF (dB)", True),
+                        "nf_vs_frequency.png")
 
 
 def load_s11(run, corners, what, out):

@@ -77,7 +77,7 @@ def test_garbled_line_fails(tmp_path):
     a = make_run(tmp_path, "ext", "table_values_garbled.csv")
     res, text = run_table(tmp_path, a)
     assert res.returncode == 1
-    assert "values.csv:3: value is not a number: '30.2 59'" in res.stderr
+    assert "values.csv:3: value: not a number: '30.2 59'" in res.stderr
     assert text == DOC
 
 
