@@ -64,16 +64,25 @@ CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 plots:
 	python3 sontank/plots.py $(SIGNOFF_RUN) --out doc/plots $(if $(COMPRESSION_CSV),--compression $(COMPRESSION_CSV))
 
-# (the schematic alone does not trim at the fast corners, doc/error_budget.md:
-# signoff sim then exits non-zero, its runs stay in the folder and the table
-# shows what they did not print as 'not run')
+# One signoff sim a corner (signoff writes a row into values.csv only when it
+# was measured at every corner of the run, and the schematic alone does not
+# trim at ff_cold, doc/error_budget.md: a failed corner must not hide the
+# others). A run that fails exits non-zero; its logs stay in its folder and
+# the table shows what it did not print as 'not run'.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+SCHEMATIC_CORNERS := $(subst $(comma),$(space),$(CORNERS))
 datasheet-runs: netlists
-	-signoff sim signoff/sontank.toml $(DATASHEET_BENCHES) --schematic --corner $(CORNERS) --samples 0 -j 4 --out $(SCHEMATIC_RUN)
+	for c in $(SCHEMATIC_CORNERS); do \
+	  signoff sim signoff/sontank.toml $(DATASHEET_BENCHES) --schematic --corner $$c --samples 0 -j 4 --out $(SCHEMATIC_RUN)/$$c \
+	  || echo "datasheet-runs: the schematic run at $$c failed or missed a row (logs in $(SCHEMATIC_RUN)/$$c)"; \
+	done
 
 MODEL_ROWS := model_agreement,iip3
 
 datasheet-table:
-	python3 sontank/datasheet_table.py $(DATASHEET) --source "extracted core=$(SIGNOFF_RUN)!$(MODEL_ROWS)" --source schematic=$(SCHEMATIC_RUN) --source "model=$(SIGNOFF_RUN)@$(MODEL_ROWS)"
+	python3 sontank/datasheet_table.py $(DATASHEET) --source "extracted core=$(SIGNOFF_RUN)!$(MODEL_ROWS)" --source "schematic=$(subst $(space),+,$(SCHEMATIC_CORNERS:%=$(SCHEMATIC_RUN)/%))" --source "model=$(SIGNOFF_RUN)@$(MODEL_ROWS)"
 
 # The linearity records (longer than CI's runs): the model bench and the
 # level bench (transistor transients) at tt, then doc/linearity.md, generated

@@ -19,7 +19,10 @@ line, "ROW (sigma/mean of 30 samples)", in the corner's column; the samples
 of a row make one line, "ROW (each sample)", whose cell gives the smallest
 and largest value and the count, "0.3987 to 0.6545 (30)", at that corner.
 Nothing is judged here: signoff holds each value to its limit.
-RUN@ROWS (rows with commas between them) takes only those rows of the run,
+RUN may be several folders joined by '+' (one run a corner, say): their
+figures make one column group, and a row given at one corner by two of them
+stops the script. RUN@ROWS (rows with commas between them) takes only those
+rows of the run,
 RUN!ROWS all but those: so one run's model rows (the model bench's) can
 stand in a group of their own, named 'model', beside the transistors' rows
 of the same run; a named row the run does not hold stops the script.
@@ -215,6 +218,38 @@ def replace_section(path, lines):
     os.replace(tmp, path)
 
 
+def merge(sources, label):
+    """One Source from several runs' (each its own corners)."""
+    if len(sources) == 1:
+        return sources[0]
+    out = Source(label, "+".join(s.run for s in sources))
+    out.path = " + ".join(s.path for s in sources)
+    for src in sources:
+        for key, value in src.values.items():
+            if key in out.values:
+                raise TableError(f"{src.path}: row {key[0]} at {key[1]} is given by another run too")
+            out.values[key] = value
+        for key, taken in src.samples.items():
+            if key in out.samples:
+                raise TableError(f"{src.path}: row {key[0]} at {key[1]} is given by another run too")
+            out.samples[key] = taken
+        for line in src.lines:
+            if line in out.units and out.units[line] != src.units[line]:
+                raise TableError(f"{src.path}: row {line} in unit '{src.units[line]}', "
+                                 f"earlier '{out.units[line]}'")
+            out.units[line] = src.units[line]
+            if line not in out.lines:
+                out.lines.append(line)
+        out.columns.extend(c for c in src.columns if c not in out.columns)
+    return out
+
+
+def read_source(text):
+    """A --source: one run, or several joined by '+', as one Source."""
+    label, runs, only, without = parse_source(text)
+    return merge([read_values(label, run, only, without) for run in runs.split("+")], label)
+
+
 def parse_source(text):
     """'[LABEL=]RUN[@ROWS|!ROWS]' -> (label, run, only, without)."""
     label, sep, run = text.partition("=")
@@ -243,7 +278,7 @@ def main(argv=None):
                     help="a signoff output folder (RUN/spec/values.csv); one column group each, in order")
     args = ap.parse_args(argv)
     try:
-        sources = [read_values(*parse_source(s)) for s in args.source]
+        sources = [read_source(s) for s in args.source]
         replace_section(args.markdown, section(sources, build_table(sources)))
     except TableError as exc:
         print(f"datasheet_table: error: {exc}", file=sys.stderr)

@@ -111,3 +111,16 @@ def test_rows_of_one_run_in_their_own_group(tmp_path):
     # a named row the run does not hold fails
     res, _ = run_table(tmp_path, f"model={a}@no_such_row")
     assert res.returncode != 0
+
+
+def test_runs_joined_into_one_group(tmp_path):
+    # one run a corner, joined by '+': one column group; a corner given twice fails
+    a = make_run(tmp_path, "tt", "table_values.csv")
+    b = make_run(tmp_path, "ff", "table_values_corner_ff_cold.csv")
+    res, text = run_table(tmp_path, f"schematic={a}+{b}")
+    assert res.returncode == 0, res.stderr
+    rows = table(text)
+    assert cell(rows, "tuned_gain", 0, "tt") == "30.26"
+    assert cell(rows, "tuned_gain", 0, "ff_cold") == "28.5"
+    res, _ = run_table(tmp_path, f"schematic={a}+{a}")
+    assert res.returncode != 0

@@ -38,11 +38,17 @@ trim0..trim5). Each device carries a comment giving the reason for its size.
 
 ## Results
 
+Verdict of the last whole run (2026-12-24, the tree as committed):
+`signoff run signoff/sontank.toml -j 8` ends `SIGNOFF OPEN` (15 of 17 rows
+met; missed and listed in signoff/pending: trim_level_detune and
+input_p1db; the stretch row iip3 is printed as missed and gates nothing;
+the two planted circuit faults caught), and `signoff run signoff/core.toml
+-j 8` ends `SIGNOFF PASS`. Not signed off: only `SIGNOFF PASS` is.
+
 Extracted: `signoff run signoff/sontank.toml -j 8` on this tree
 (2026-12-24), the active inductor and trim DAC from their layouts
 (signoff's Magic extraction, capacitance only), the other blocks schematic,
-ngspice 45, sky130A; the pads rows from `signoff sim signoff/sontank.toml
-pads --corner C --samples 0` on the same netlists. Schematic: `signoff sim
+ngspice 45, sky130A. Schematic: `signoff sim
 signoff/sontank.toml BENCH --corner C --samples 0 --schematic`, every block
 from its xschem netlist, with no wire on X (trim and noise only; the other
 rows were not run on the schematic). Corners: tt 1.8 V 27 C; ss 1.71 V with
