@@ -171,8 +171,8 @@ schematic (R2) and the model (R1's model bench).
   5 mV input step rings down with a ratio of 0.0018 / 0.0020 / 0.0037 /
   0.0009 / 0.0022 (worst of codes 0, trimmed and 63; 0.05 asked).
 - Noise figure at 915 MHz, 50 ohm source at 290 K, from .noise: 6.20 / 7.63 /
-  5.47 / 6.49 / 4.63 dB (at most 8 dB). The active inductor and the input
-  stage make most of it (the noise bench's shares, doc/review.md R3-1).
+  5.47 / 6.49 / 4.63 dB (at most 8 dB). The noise bench prints each
+  block's and device's share of the output noise in its log (R1).
 - S11 at rf_in, 863-928 MHz, the GSG pad de-embedded with its open and short
   dummies: -27.8 / -17.4 / -20.7 / -24.0 / -20.0 dB at worst (at most -10).
 - Supply power at 1.8 V, 27 C, tt, after trim: 7.51 mW (at most 11 mW).
