@@ -95,7 +95,7 @@ LINEARITY_RUN ?= build/linearity
 linearity: netlists layout model
 	-signoff sim signoff/sontank.toml model level --corner tt --samples 0 -j 2 --out $(LINEARITY_RUN)
 	python3 sontank/linearity.py $(LINEARITY_RUN) --doc doc/linearity.md --csv $(LINEARITY_RUN)/compression_all.csv
-	python3 sontank/plots.py $(SIGNOFF_RUN) --out doc/plots --only compression --compression $(LINEARITY_RUN)/compression_all.csv
+	python3 sontank/plots.py $(LINEARITY_RUN) --out doc/plots --only compression --compression $(LINEARITY_RUN)/compression_all.csv
 
 # The project's own tests: de-embedding, the measurements, the trim procedure
 # and peak finder on synthetic laws (tests/cases).

@@ -73,8 +73,8 @@ if $trim_ok = 1
         echo "noise: no NF at the resonance of the trimmed code"
       end
 * the NF against frequency for the datasheet (sontank/plots.py): 24 points,
-* 0.8-1.03 GHz, at the trimmed code, formed as in noise_measure.inc (the
-* source resistor's share rescaled to 290 K), written with the frequency
+* 0.8-1.03 GHz, at the trimmed code, F from noise_factor.inc as in
+* noise_measure.inc (the source resistor's share rescaled to 290 K), written with the frequency
 * (Hz) to nf_curve.txt in the run's folder; echo lines only, no figure
       delete all
       set nc_prev = "$curplot"
@@ -86,17 +86,17 @@ if $trim_ok = 1
 * a sweep of more than one point leaves the integrated-noise plot current;
 * the spectra are in the plot made just before it
         setplot previous
-        let nc_tsrc = -1
-        let nc_nsrc = -1
-        let nc_tsrc = @rsrc[temp] + 273.15
-        let nc_ntot = onoise_spectrum ^ 2
-        let nc_nsrc = onoise_rsrc ^ 2
-        let nc_n = length(nc_nsrc)
-        if nc_n <> 24 or nc_tsrc <= 0 or vecmin(nc_nsrc) <= 0
-          echo "noise: error: the sweep has $&nc_n points (24 asked), source at $&nc_tsrc K; no nf_curve.txt"
+        let nm_tsrc = -1
+        let nm_nsrc = -1
+        let nm_tsrc = @rsrc[temp] + 273.15
+        let nm_ntot = onoise_spectrum ^ 2
+        let nm_nsrc = onoise_rsrc ^ 2
+        let nc_n = length(nm_nsrc)
+        if nc_n <> 24 or nm_tsrc <= 0 or vecmin(nm_nsrc) <= 0
+          echo "noise: error: the sweep has $&nc_n points (24 asked), source at $&nm_tsrc K; no nf_curve.txt"
         else
-          let nc_nsrc290 = nc_nsrc * 290 / nc_tsrc
-          let nf_curve_db = 10 * log10((nc_ntot - nc_nsrc + nc_nsrc290) / nc_nsrc290)
+.include benches/noise_factor.inc
+          let nf_curve_db = 10 * log10(nm_fac)
           set wr_singlescale
           set wr_vecnames
           wrdata nf_curve.txt nf_curve_db

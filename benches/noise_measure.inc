@@ -69,8 +69,7 @@ else
         if nm_nsrc <= 0 or nm_ntot < nm_nsrc
           echo "noise_measure: error: source resistor rsrc noise $&nm_nsrc V^2/Hz against output noise $&nm_ntot V^2/Hz (-1: none in the plot)"
         else
-          let nm_nsrc290 = nm_nsrc * 290 / nm_tsrc
-          let nm_fac = (nm_ntot - nm_nsrc + nm_nsrc290) / nm_nsrc290
+.include benches/noise_factor.inc
           if nm_fac < 1
             echo "noise_measure: error: no noise factor at $nm_f Hz"
           else

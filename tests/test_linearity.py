@@ -1,5 +1,6 @@
-"""The linearity record (sontank/linearity.py) on a made-up run folder
-(tests/cases/linearity_run): known numbers in, the right rows out."""
+"""The linearity record (sontank/linearity.py) on a made-up run folder,
+built in a temporary folder in signoff's layout from tests/cases/linearity_*:
+known numbers in, the right rows out."""
 
 import datetime
 import os
@@ -10,11 +11,27 @@ import pytest
 from sontank import linearity
 from sontank.errors import InputError
 
-CASE = os.path.join(os.path.dirname(__file__), "cases", "linearity_run")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 NOW = datetime.datetime(2026, 1, 1, tzinfo=datetime.timezone.utc)
+# case file -> its place in a run folder
+LAYOUT = {
+    "linearity_level_log.txt": ("level", "run.log"),
+    "linearity_model_log.txt": ("model", "command.log"),
+    "linearity_compression.csv": ("model", "compression.csv"),
+    "linearity_model_sweep.csv": ("model", "model_sweep.csv"),
+}
 
 
-def run(tmp_path, folder=CASE):
+def make_run(folder):
+    for case, (bench, name) in LAYOUT.items():
+        dest = folder / "spec" / bench / "tt"
+        dest.mkdir(parents=True, exist_ok=True)
+        shutil.copy(os.path.join(CASES, case), dest / name)
+    return folder
+
+
+def run(tmp_path, folder=None):
+    folder = folder or make_run(tmp_path / "case")
     doc = tmp_path / "lin.md"
     out = tmp_path / "comp.csv"
     linearity.report(str(folder), str(doc), str(out), now=NOW)
@@ -38,7 +55,7 @@ def test_record_and_csv(tmp_path):
 
 def test_failed_level_run_is_written_down(tmp_path):
     folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
+    make_run(folder)
     (folder / "spec" / "level" / "tt" / "run.log").write_text(
         "level: error: at -100 dBm the transient gives 1 V/V, 0 rad against AC 2 V/V, 0 rad: no figures\n")
     text, rows = run(tmp_path, folder)
@@ -49,24 +66,24 @@ def test_failed_level_run_is_written_down(tmp_path):
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
     folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
+    make_run(folder)
     os.remove(folder / "spec" / "model" / "tt" / "model_sweep.csv")
     with pytest.raises(InputError):
         run(tmp_path, folder)
     shutil.rmtree(folder)
-    shutil.copytree(CASE, folder)
+    make_run(folder)
     comp = folder / "spec" / "model" / "tt" / "compression.csv"
     comp.write_text(comp.read_text().replace("-80,29.5", "-80,29.x"))
     with pytest.raises(InputError):
         run(tmp_path, folder)
     shutil.rmtree(folder)
-    shutil.copytree(CASE, folder)
+    make_run(folder)
     comp = folder / "spec" / "model" / "tt" / "compression.csv"
     comp.write_text(comp.read_text().replace("-90,", "-95,").replace("-100,", "-90,"))
     with pytest.raises(InputError):       # levels not increasing
         run(tmp_path, folder)
     shutil.rmtree(folder)
-    shutil.copytree(CASE, folder)
+    make_run(folder)
     (folder / "spec" / "model" / "tt" / "command.log").write_text("model: error: ngspice exited 1\n")
     with pytest.raises(InputError):       # a failed model run
         run(tmp_path, folder)

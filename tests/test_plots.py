@@ -47,7 +47,7 @@ def make_run(tmp_path, corners=("tt", "ss_hot")):
         for d in (trim, noise, pads):
             d.mkdir(parents=True)
         shutil.copy(os.path.join(CASES, "plots_gain_trimmed.txt"), trim / "gain_trimmed.txt")
-        shutil.copy(os.path.join(CASES, "plots_trim_run.log"), trim / "run.log")
+        shutil.copy(os.path.join(CASES, "plots_trim_sweep.txt"), trim / "run.log")
         shutil.copy(os.path.join(CASES, "plots_nf_curve.txt"), noise / "nf_curve.txt")
         w = 2 * np.pi * freq.f
         load = impedance_network(freq.f, 1 / (1 / (55.0 + 5 * k) + 1j * w * 0.2e-12), "load")
@@ -107,6 +107,6 @@ def test_garbled_compression_fails(tmp_path):
 
 
 def test_trim_sweep_lines():
-    codes, f0 = plots.read_trim_sweep(os.path.join(CASES, "plots_trim_run.log"))
+    codes, f0 = plots.read_trim_sweep(os.path.join(CASES, "plots_trim_sweep.txt"))
     assert list(codes) == list(range(0, 64, 9))
     assert f0[0] == pytest.approx(620e6)

@@ -432,3 +432,18 @@ code's elements are taken at the resonance that they themselves predict, a
 fixed point from 915 MHz over a grid of 0.45-1.8 GHz (the transistors'
 resonance is not used). With the DAC's law over codes 0, 16, 32, 48 and 63 the
 worst difference at codes 0, 32, 63 and the trimmed code is 0.97 % at tt.
+
+**The model bench failed at ss_cold, ff_hot and ff_cold on a garbled line.**
+Its admittance lines (echo, stdout) came back cut, e.g. `MODEL_Y 32 1.45e+09
+3 1 -1.95712E-09 -9.222E-1Note: Starting dynamic gmin stepping`: at those
+corners every AC point's operating point needs gmin stepping, and ngspice's
+note (stderr) was written into the same file mid-line. The parser refused the
+line and the bench exited non-zero, as it must. Fix: the bench reads stdout
+alone (DECK.log) and keeps stderr apart (DECK.err).
+
+**The datasheet's schematic column came out nearly empty.** One `signoff sim
+--schematic` over the five corners left out of spec/values.csv every row that
+failed at any corner, and the schematic alone can't trim at ff_cold (its
+resonance is 21.6 % above the extracted core's), so most rows were missing.
+Fix: `make datasheet-runs` runs one corner a run, and the table joins the
+five runs into one column group.
