@@ -51,7 +51,7 @@ Sontank ai: the active inductor's inductance, losses (DR-2) and headroom on X (D
 .include benches/amp_fixture.inc
 Vrf src 0 dc 0 ac 1
 * DR-2: the active inductor alone, with its bias chain, on the same trim pins
-xbias_p vdd 0 vdd p_dac vdd vdd bias
+xbias_p vdd 0 vdd p_dac vdd vdd vdd bias
 xdac_p vdd 0 p_dac trim0 trim1 trim2 trim3 trim4 trim5 p_idac trim_dac
 xai_p vdd 0 vdd plx p_idac active_inductor
 Iport 0 plx dc 0 ac 0

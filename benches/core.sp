@@ -25,7 +25,7 @@ Rt4 t4s trim4 1k
 Rt5 t5s trim5 1k
 Vrf rf_in 0 dc 0 ac 1
 Rin rf_in tank 1k
-xbias vdd 0 ib_cg ib_dac ib_buf ib_bst bias
+xbias vdd 0 ib_cg ib_dac ib_buf ib_bst vdd bias
 xdac vdd 0 ib_dac trim0 trim1 trim2 trim3 trim4 trim5 idac trim_dac
 xai vdd 0 tank rf_out idac active_inductor
 

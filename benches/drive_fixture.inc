@@ -1,6 +1,7 @@
 * drive_fixture.inc: the bench side of the amplifier's pins, shared by the
 * transistor fixture (amp_fixture.inc) and the model's (model/model_fixture.inc).
 * - vdd from {vdd}; the 50 ohm RF source with an off-chip DC block (bench part);
+* - en high ({vdd} through 1 kohm), the amplifier on;
 * - trim pins from {vdd}-level sources through 1 kohm, each set by the bit of
 *   .param code (alterparam code = N; reset) or by `alter vtK dc` (the
 *   procedure, resonance.inc). The sources are dc: no bench switches the code
@@ -28,5 +29,9 @@ Rt2 t2s trim2 1k
 Rt3 t3s trim3 1k
 Rt4 t4s trim4 1k
 Rt5 t5s trim5 1k
+* en, the enable pin, held high like a trim pin: {vdd} through 1 kohm (the
+* enable benches drive their own en).
+Ven ens 0 dc {vdd}
+Ren ens en 1k
 Rsrc src srcr 50
 Cblk srcr rf_in 1n

@@ -50,7 +50,7 @@ Rpad pad pin 2.1k
 * the amplifier packaged: vsrc is the bench supply, lo the LO level of the
 * mixer load (a bench part, on the bench supply), t0..t5 the trim sources,
 * vdd the on-chip supply behind the bond wire
-.subckt amp_pkg vsrc lo rf_in rf_out t0 t1 t2 t3 t4 t5 vdd
+.subckt amp_pkg vsrc lo rf_in rf_out t0 t1 t2 t3 t4 t5 ten vdd
 Lvdd vsrc vdd 1.4n
 Cvdd vdd 0 1.3p
 xp0 t0 trim0 bias_pad
@@ -59,7 +59,8 @@ xp2 t2 trim2 bias_pad
 xp3 t3 trim3 bias_pad
 xp4 t4 trim4 bias_pad
 xp5 t5 trim5 bias_pad
-xamp vdd 0 rf_in rf_out trim0 trim1 trim2 trim3 trim4 trim5 sontank
+xpen ten en bias_pad
+xamp vdd 0 rf_in rf_out trim0 trim1 trim2 trim3 trim4 trim5 en sontank
 xload rf_out lo 0 0 mixer_load
 .ends
 
@@ -78,7 +79,7 @@ xload rf_out lo 0 0 mixer_load
 * compares it with its own no-pad copy. The trim pins are gates, held by the
 * trim sources. No wire loads of the top cell here.
 .subckt ai_test vdd lx t0 t1 t2 t3 t4 t5
-xb vdd 0 vdd ib_dac vdd vdd bias
+xb vdd 0 vdd ib_dac vdd vdd vdd bias
 xd vdd 0 ib_dac t0 t1 t2 t3 t4 t5 idac trim_dac
 xa vdd 0 vdd lx idac active_inductor
 .ends
@@ -94,7 +95,7 @@ xa vdd 0 vdd lx idac active_inductor
 Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Cdc1 p1 q1 10u
 xg1 q1 d1 gsg_pad
-xpa vdd vdd d1 out_pa t0s t1s t2s t3s t4s t5s vch1 amp_pkg
+xpa vdd vdd d1 out_pa t0s t1s t2s t3s t4s t5s ens vch1 amp_pkg
 
 Vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 xg2 p2 d2 gsg_pad
@@ -105,7 +106,7 @@ xg3 p3 0 gsg_pad
 Vp4 p4 0 dc 0 ac 1 portnum 4 z0 50
 Cdc4 p4 in_pk 10u
 Vspk vspk 0 {vdd}
-xin vspk vdd in_pk out_pk t0s t1s t2s t3s t4s t5s vch4 amp_pkg
+xin vspk vdd in_pk out_pk t0s t1s t2s t3s t4s t5s ens vch4 amp_pkg
 * test current into the on-chip vdd for the supply impedance (ac 0 but there)
 Iz 0 vch4 dc 0 ac 0
 
@@ -122,7 +123,7 @@ xaii vdd q6 t0s t1s t2s t3s t4s t5s ai_test
 Vp7 p7 0 dc 0 ac 1 portnum 7 z0 50
 Cdc7 p7 in_id 10u
 Vsid vsid 0 {vdd}
-xid vsid 0 in_id out_id t0s t1s t2s t3s t4s t5s sontank
+xid vsid 0 in_id out_id t0s t1s t2s t3s t4s t5s ens sontank
 xlid out_id vdd 0 0 mixer_load
 
 .control

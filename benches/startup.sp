@@ -7,7 +7,7 @@ Sontank start-up: the beta-multiplier bias after a slow supply ramp, loaded by i
 * active inductor's bias input. Every load here is a bench part.
 
 Vdd vdd 0 PWL(0 0 200u {vdd} 300u {vdd})
-xbias vdd 0 ib_cg ib_dac ib_buf ib_bst bias
+xbias vdd 0 ib_cg ib_dac ib_buf ib_bst vdd bias
 
 * ib_cg, ib_buf and ib_bst: 0 V ammeters into nfet diodes like the consumers' (about 0.7 V at 20 uA)
 Vacg ib_cg lcg 0

@@ -166,3 +166,4 @@ C {devices/lab_pin.sym} 1980 -100 0 0 {name=l919 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2020 -100 0 1 {name=l920 sig_type=std_logic lab=vdd}
 T {XMOBST pfet 24/2: ib_bst output (the booster of cg_input), 1:1} 2070 -140 0 0 0.18 0.18 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=ib_bst}
+C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=en}

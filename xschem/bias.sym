@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 60 80 60 {}
-L 4 -80 -20 -80 60 {}
-L 4 80 -20 80 60 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -20 -80 80 {}
+L 4 80 -20 80 80 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
@@ -28,6 +28,9 @@ T {ib_dac} 75 -6 0 1 0.2 0.2 {}
 T {ib_buf} 75 14 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=ib_bst dir=inout}
 T {ib_bst} 75 34 0 1 0.2 0.2 {}
-T {@symname} -40 65 0 0 0.25 0.25 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=en dir=inout}
+T {en} -75 54 0 0 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.25 0.25 {}
 T {@name} -80 -40 0 0 0.2 0.2 {}
-T {constant-gm bias, four 20 uA outputs} -80 80 0 0 0.15 0.15 {}
+T {constant-gm bias, four 20 uA outputs, enable en} -80 100 0 0 0.15 0.15 {}

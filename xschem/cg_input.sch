@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 0 190 2 0 {name=l7 sig_type=std_logic lab=vss}
 T {R_B ~0.7 kohm to vss (RBR / 16): carries the CG current, rf_in ~0.23 V (room for the cascode); takes ~7 % of the source current} 160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RD W=1.41 L=7.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 0 290 2 0 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 290 2 0 {name=l9 sig_type=std_logic lab=vdd_d}
 C {devices/lab_pin.sym} 0 350 2 0 {name=l10 sig_type=std_logic lab=tank}
 T {R_D ~2 kohm DC load, tank ~1.15 V: the CG carries 1/(1 + A) of a plain CG current, so R_D is ~(1 + A) times larger at the same drop; loads lx through the large Cc at n ~1 (0.5 mS)} 160 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MR W=5 L=0.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 1120 480 2 0 {name=l1013 sig_type=std_logic lab=vss}
 T {booster (R3-10): common source from rf_in, gm_b ~27 mS at ~2.0 mA in weak/moderate inversion (67 x MBD): its input noise counts (A/(1+A))^2 / (gm_b Rs)} 1260 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 640 0 0 {name=RLB W=11.46 L=2.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 640 0 0 {name=l1014 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1100 610 2 0 {name=l1015 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 610 2 0 {name=l1015 sig_type=std_logic lab=vdd_b}
 C {devices/lab_pin.sym} 1100 670 2 0 {name=l1016 sig_type=std_logic lab=bd}
 T {booster load ~110 ohm: A = gm_b R_LB ~3, ~2.3 at the CG gate at 915 MHz; same poly as the bias R_S, so A holds over corners} 1260 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 800 0 0 {name=CBO model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
@@ -121,3 +121,6 @@ C {devices/lab_pin.sym} 2220 510 2 0 {name=l1012 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 480 0 0 {name=l1013 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2220 480 2 0 {name=l1014 sig_type=std_logic lab=vss}
 T {cascode gate decoupling, MOS capacitor ~0.7 pF: the gate is AC ground at 915 MHz} 2360 460 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -500 30 0 0 {name=p38 lab=vdd_d}
+C {devices/iopin.sym} -500 60 0 0 {name=p39 lab=vdd_b}
+C {devices/iopin.sym} -500 90 0 0 {name=p40 lab=en}

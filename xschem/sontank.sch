@@ -104,3 +104,9 @@ C {devices/iopin.sym} -500 120 0 0 {name=p59 lab=trim5}
 C {devices/lab_pin.sym} -500 120 2 0 {name=l60 sig_type=std_logic lab=trim5}
 C {devices/lab_pin.sym} 100.0 40.0 2 0 {name=l901 sig_type=std_logic lab=ib_bst}
 C {devices/lab_pin.sym} 100.0 360.0 2 0 {name=l902 sig_type=std_logic lab=ib_bst}
+C {devices/iopin.sym} -500 150 0 0 {name=p65 lab=en}
+C {devices/lab_pin.sym} -500 150 2 0 {name=l66 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -100.0 60.0 0 0 {name=l67 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -100.0 380.0 0 0 {name=l68 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 100.0 320.0 2 0 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100.0 340.0 2 0 {name=l70 sig_type=std_logic lab=vdd}
