@@ -4,7 +4,7 @@ BLOCKS := bias cg_input active_inductor trim_dac buffer mixer_load sontank
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem --tcl 'set undo_type memory'
 
-.PHONY: all netlists model trim test clean layout layout-plots plots datasheet-runs datasheet-table linearity
+.PHONY: all netlists model trim test clean layout layout-plots plots datasheet-runs datasheet-table linearity mim-count
 all: netlists model trim
 
 netlists: $(NETLISTS)
@@ -96,6 +96,17 @@ linearity: netlists layout model
 	-signoff sim signoff/sontank.toml model level --corner tt --samples 0 -j 2 --out $(LINEARITY_RUN)
 	python3 sontank/linearity.py $(LINEARITY_RUN) --doc doc/linearity.md --csv $(LINEARITY_RUN)/compression_all.csv
 	python3 sontank/plots.py $(LINEARITY_RUN) --out doc/plots --only compression --compression $(LINEARITY_RUN)/compression_all.csv
+
+# Magic's second count of each MIM (signoff/pending, mim_double_count): the
+# trim bench at tt on the extracted core, then the same deck with each MIM's
+# count (Magic's extraction of that MIM drawn alone) taken off the parasitic
+# between its plates; prints both resonances at the trimmed code
+# (sontank/mimcount.py). Its result is recorded in doc/error_budget.md.
+MIMCOUNT_RUN ?= build/mimcount
+
+mim-count: netlists layout
+	signoff sim signoff/sontank.toml trim --corner tt --samples 0 --out $(MIMCOUNT_RUN)
+	python3 -m sontank.mimcount $(MIMCOUNT_RUN)/spec/trim/tt
 
 # The project's own tests: de-embedding, the measurements, the trim procedure
 # and peak finder on synthetic laws (tests/cases).
