@@ -104,9 +104,9 @@ C {devices/lab_pin.sym} 2220 0 2 0 {name=l1004 sig_type=std_logic lab=vss}
 T {cascode (R3-12): output resistance ~0.16 Mohm, so the tank impedance does not raise the input impedance (Zin = (1 + Z_tank/r_out)/gm_tot) and the tank does not reach the gate through Cgd} 2360 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 160 0 0 {name=RCT W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 160 0 0 {name=l1005 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2200 130 2 0 {name=l1006 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2200 130 2 0 {name=l1006 sig_type=std_logic lab=vct}
 C {devices/lab_pin.sym} 2200 190 2 0 {name=l1007 sig_type=std_logic lab=vcas}
-T {cascode gate divider, top ~37 kohm: vcas ~0.65 vdd (1.17 V at 1.8 V), cd ~0.6 V} 2360 140 0 0 0.2 0.2 {}
+T {cascode gate divider, top ~37 kohm from vct (vdd through the switch XMSWC): vcas ~0.65 vdd (1.17 V at 1.8 V), cd ~0.6 V} 2360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 320 0 0 {name=RCB W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 320 0 0 {name=l1008 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2200 290 2 0 {name=l1009 sig_type=std_logic lab=vcas}
@@ -124,3 +124,31 @@ T {cascode gate decoupling, MOS capacitor ~0.7 pF: the gate is AC ground at 915 
 C {devices/iopin.sym} -500 30 0 0 {name=p38 lab=vdd_d}
 C {devices/iopin.sym} -500 60 0 0 {name=p39 lab=vdd_b}
 C {devices/iopin.sym} -500 90 0 0 {name=p40 lab=en}
+T {Enable (pin en, high = on): the bias block clamps ibias and ibst at vss while en is low, so the CG gate (through RG) and the booster gate (through RBG) sit at vss; XMSWC opens the cascode divider, RCB then holds vcas at vss (the cascode off) and the divider draws nothing.} 2200 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 800 0 0 {name=MSWC W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 830 2 0 {name=lmswcd sig_type=std_logic lab=vct}
+C {devices/lab_pin.sym} 2220 770 2 0 {name=lmswcs sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 800 0 0 {name=lmswcg sig_type=std_logic lab=enbc}
+C {devices/lab_pin.sym} 2220 800 2 0 {name=lmswcb sig_type=std_logic lab=vdd}
+T {XMSWC pfet 10/0.15: series switch at the top of the divider, on while en is high; about 0.2 kohm on, 3 mV at 17 uA (vcas 2 mV lower)} 2360 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 960 0 0 {name=MCIP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 990 2 0 {name=lmcipd sig_type=std_logic lab=enbc}
+C {devices/lab_pin.sym} 2220 930 2 0 {name=lmcips sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 960 0 0 {name=lmcipg sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2220 960 2 0 {name=lmcipb sig_type=std_logic lab=vdd}
+T {XMCIP pfet 1/0.15: enbc inverter pull-up (enbc = not en), a local copy of the bias block's enb} 2360 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1120 0 0 {name=MCIN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 1090 2 0 {name=lmcind sig_type=std_logic lab=enbc}
+C {devices/lab_pin.sym} 2220 1150 2 0 {name=lmcins sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 1120 0 0 {name=lmcing sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2220 1120 2 0 {name=lmcinb sig_type=std_logic lab=vss}
+T {XMCIN nfet 0.5/0.15: enbc inverter pull-down, half the pfet's width for a mid-rail threshold} 2360 1100 0 0 0.2 0.2 {}
