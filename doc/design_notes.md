@@ -447,3 +447,13 @@ failed at any corner, and the schematic alone can't trim at ff_cold (its
 resonance is 21.6 % above the extracted core's), so most rows were missing.
 Fix: `make datasheet-runs` runs one corner a run, and the table joins the
 five runs into one column group.
+
+## Product circuit, first part (one code over temperature and supply, power-down)
+
+- trim_hold (bench hold, extracted core, tt; cold 1.71 / cold 1.89 / hot 1.71 / hot 1.89 V): baseline -0.82 / +5.61 / -5.87 / -1.25 %. Cause: f0 moves 30-36 %/V with the supply, and R_S's temperature coefficient (about +450 ppm/K) pulls f0 down about 0.045 %/K.
+- Attempt 1 (schematic side run): a cascode in the reference loop of J1's mirror diode MP0: +0.94 / +5.96 / -7.22 / -2.33 %. J1's current moved 0.75 % over 0.18 V (about 5 % before), but the supply still moved f0 through junction capacitance and the tank's DC level. Its layout failed LVS (two nets merged); set aside.
+- Attempt 2 (schematic side run): attempt 1 with R_S of two short res_high_po segments: -0.12 / +4.87 / -6.29 / -1.36 %.
+- Attempt 3 (extracted core, kept): the two-segment R_S alone (the contact heads carry no temperature coefficient in the kit's model, so R_S rises about 290 ppm/K instead of 450): -1.81 / +4.57 / -5.02 / -0.35 %, worst 5.02 %. In ngspice every poly type of the kit rises with temperature except res_xhigh_po (not used), so no two-poly R_S of opposite coefficients exists here; the beta multiplier's core itself moves its current 2.1 % over 1.71-1.89 V.
+- A first reference loop for attempt 1 latched with pg at 0 V (its cascode's gate fed from pg). Fix: a long feed device (W 1 L 4 um).
+- Supply (side decks, tt, 1.4 nH on vdd and vss): local RC filters in the top left v(vdd)/v(rf_in) at 0.18 with J1's rail at 35 ohm / 48 pF. Cause: X swings about 400 v(rf_in) into about 0.2 pF that joins it to J1's rail (0.44 A/V); J1's headroom limits the rail resistor to about 35 ohm. Not fixed yet: X's capacitance must close to vss inside the active inductor, M2's drain on its own filter.
+- Wake-up window gain read 31 % apart between its halves at 0.27 us: rf_in's DC moves about 2 V/us while the bias wakes and leaks into the 915 MHz bin of a 10 uV tone. Fix: each node's straight-line trend removed before the one-bin DFT (benches/window_gain.inc).
