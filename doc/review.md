@@ -40,3 +40,8 @@ and trim DAC extracted from their layouts (2026-12-24); "signoff run" is
 | R3-5 AI test structure probed through Cc | pads bench: the structure's port at lx, its tank pin at vdd (AC ground); ai_srf, ai_qmax, ai_lmax as probed (pad), de-embedded (deemb) and intrinsic (intr); f0_deemb_err_pct | met: at tt SRF 737 / 892 / 892 MHz (pad / deemb / intr), Qmax 5.7 / 9.9 / 9.9, Lmax 246 / 327 / 327 nH (L 29 nH at 400 MHz), f0_deemb_err_pct 1.5e-6; at ss_hot SRF 725 / 869 / 869 MHz, Qmax 2.3 / 3.3 / 3.3, Lmax 72 / 88 / 88 nH; the as-probed SRF exists at every corner (724-744 MHz). Through Cc it was SRF 911 / 1007 / 1007 MHz, Qmax 0.007 / 1.67 / 1.67 at tt, and no as-probed SRF at ss_hot (de-embedded Qmax 0.095, Lmax 10 nH) | pads, all corners; make test |
 | R3-6 Two documentation folders | `git grep -nw --untracked 'doc[s]'`: no reference to the second folder left; the folder removed, its two files (review.md, design_notes.md) in doc/ | met: no hit | git grep |
 | R3-7 The S11 row's words | `signoff lock` after the copy from the lock; signoff/pending | met: LOCK PASS (0 of 2 locked files missing or changed), the row says "after de-embedding the GSG pad with its open and short dummies", limit -10 dB unchanged; s11_row_words off the pending list | signoff lock |
+| R4-1 One code over temperature and supply | hold bench (benches/hold.sp): the procedure at tt, 27 C, 1.8 V, that code held at -40 / 85 C with 1.71 / 1.89 V; rows trim_hold, trim_hold_mismatch (30 samples) | open after attempt 3: 5.02 % at tt (-1.81 / +4.57 / -5.02 / -0.35 %), 4.83-6.16 % over the 30 samples; attempts in doc/design_notes.md; in signoff/pending | hold, tt, extracted core; clean-clone .ci/run of a02e9e2 |
+| R4-6 Power-up and power-down | pin en; enable bench (benches/enable.sp), row off_current; wake bench (benches/wake.sp) written, not in the sign-off | off_current met: 0.0157 uA at tt (limit 1 uA); wake_time and power_up not built (signoff/pending) | enable, tt, extracted core |
+| R4-7 Magic counts each MIM twice | make mim-count (sontank/mimcount.py, tests/test_mimcount.py): each MIM of the core extracted alone by Magic, its count taken off the extracted core, trim bench rerun | tool: lone 30 x 30 um MIM counted 78.99 fF again (12 x 12: 13.41, 14 x 14: 18.01, 31 x 31: 84.23 fF); f0 at code 25, tt 920.452 -> 920.673 MHz (+0.024 %), the review's +1.03 % not reproduced; pending row mim_double_count | make mim-count on the second circuit's core (4ca9be1) |
+| R4-12 Divider current in power-down | the cascode divider on a pfet series switch (XMSWC, gate en-bar); enable bench | met: 0.0157 uA in all with en low at tt | enable, tt |
+| R4-14 R3-12's figure from a committed bench | cg bench (benches/cg.sp): the CG's Vds - Vdsat and the cascoded output resistance at the trimmed code | printed: 190.9 mV, 102 kohm at tt (`signoff sim signoff/sontank.toml cg --corner tt`); signoff's whole run skips it (no row uses it); the other R4-14 repairs not built (pending) | cg, tt, extracted core |
