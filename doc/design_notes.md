@@ -457,3 +457,4 @@ five runs into one column group.
 - A first reference loop for attempt 1 latched with pg at 0 V (its cascode's gate fed from pg). Fix: a long feed device (W 1 L 4 um).
 - Supply (side decks, tt, 1.4 nH on vdd and vss): local RC filters in the top left v(vdd)/v(rf_in) at 0.18 with J1's rail at 35 ohm / 48 pF. Cause: X swings about 400 v(rf_in) into about 0.2 pF that joins it to J1's rail (0.44 A/V); J1's headroom limits the rail resistor to about 35 ohm. Not fixed yet: X's capacitance must close to vss inside the active inductor, M2's drain on its own filter.
 - Wake-up window gain read 31 % apart between its halves at 0.27 us: rf_in's DC moves about 2 V/us while the bias wakes and leaks into the 915 MHz bin of a 10 uV tone. Fix: each node's straight-line trend removed before the one-bin DFT (benches/window_gain.inc).
+- The two-segment R_S raised the spread before trim: untrimmed_spread 3.67 % at tt over 30 samples (clean-clone .ci/run of a02e9e2, extracted core), 2.64 % with the one-piece R_S. Cause: two short res_high_po segments (L 0.67 um) mismatch more than one 5.8 um resistor. Not yet mended: the error budget's mismatch line and its spare codes need rechecking with it.
