@@ -53,7 +53,7 @@ Vrf src 0 dc 0 ac 1
 * DR-2: the active inductor alone, with its bias chain, on the same trim pins
 xbias_p vdd 0 vdd p_dac vdd vdd vdd bias
 xdac_p vdd 0 p_dac trim0 trim1 trim2 trim3 trim4 trim5 p_idac trim_dac
-xai_p vdd 0 vdd plx p_idac active_inductor
+xai_p vdd 0 vdd plx p_idac vdd vdd active_inductor
 Iport 0 plx dc 0 ac 0
 Cxp xai_p.x 0 1e-18
 * the amplifier's lx, for the context line

@@ -27,7 +27,7 @@ Vrf rf_in 0 dc 0 ac 1
 Rin rf_in tank 1k
 xbias vdd 0 ib_cg ib_dac ib_buf ib_bst vdd bias
 xdac vdd 0 ib_dac trim0 trim1 trim2 trim3 trim4 trim5 idac trim_dac
-xai vdd 0 tank rf_out idac active_inductor
+xai vdd 0 tank rf_out idac vdd vdd active_inductor
 
 .control
 set num_threads=1

@@ -7,37 +7,46 @@ Sontank pads: S11 of the amplifier input and of an active-inductor test structur
 * the run's folder for benches/pads_post.py (de-embedding, AI figures):
 *   port 1 amp_dut    rf_in through the pad, packaged (below)
 *   port 2 amp_open   the pad, DUT node open; also written as ai_open
-*   port 3 amp_short  the pad, DUT node to ground; also written as ai_short
+*   port 3 amp_short  the pad, DUT node to ground through the short's via
+*                     stack (below); also written as ai_short
 *   port 4 amp_intr   rf_in with no pad, packaged
 *   port 5 ai_dut     the AI test structure's lx through the pad
 *   port 6 ai_intr    the AI test structure's lx with no pad
 *   port 7 (no file)  rf_in with no pad, ideal supply: the reference of
-*                     supply_delta_db
+*                     supply_gain_db
 * The two structures sit behind one pad model, so one open and one short
 * dummy serve both (ngspice-45's sp took 7 times as long with 9 ports as
 * with 8 on this netlist).
-* Packaged (DR-4, DR-5): vdd through a 1.4 nH bond wire with a 1.3 pF pad
-* (no series resistance), each trim pin through a bond wire and a bias pad
-* (1.3 pF at the pad, 2.1 kohm to the pin). supply_delta_db is the larger of
-* the change of |v(rf_out)/v(rf_in)| at 915 MHz and the change of the worst
-* S11 over 863-928 MHz, in dB, packaged (port 4) against ideal supply (port 7).
-* (DR-4's supply-current comparison is not run here: see the end of the deck.)
-* The on-chip vdd of port 4's amplifier is amp_pkg's last pin (vch4): its
-* swing against v(rf_in) at 915 MHz, and the on-chip supply impedance seen
-* from the core (bond wire, pad, damped bulk and RF decoupling, amplifier at
-* the code, rf_in on its port) from 10 MHz to 5 GHz, are printed as
-* information (DR-5: the wire's resonance stays damped and off the band).
+* Packaged (DR-4, R4-4, R5-4): vdd through a 1.4 nH bond wire with the
+* supply pad (1.3 pF, pad to the on-chip vss) and vss through a 1.4 nH bond
+* wire to the bench ground; each trim pin and en through a bond wire and a
+* bias pad (1.3 pF at the pad, 2.1 kohm to the pin). The RF port's ground
+* and the GSG pad's ground pads land on the on-chip vss (as a probe's ground
+* pads do, and as the receiver's input return does), and the mixer load, the
+* next stage on the same die, returns to the on-chip vss, its LO gate from
+* the bench supply: the two wires carry the supply current alone. Figures of
+* the packaged amplifier without a pad (port 4), each across the chip:
+*   supply_swing    |v(vdd) - v(vss)| / |v(rf_in) - v(vss)| at 915 MHz
+*   supply_gain_db  |change of |v(rf_out) - v(vss)| / |v(rf_in) - v(vss)||
+*                   at 915 MHz, dB, against the ideal supply (port 7)
+* The change of the worst in-band S11 is printed beside them. The on-chip
+* supply impedance between vdd and vss (bond wires, pads, decoupling, local
+* filters, the amplifier at the code, rf_in on its port), 10 MHz to 5 GHz,
+* is printed with its peak and that peak's Q (its -3 dB width) as
+* information: the wires' resonance must stay damped (R4-10).
 * Samples: each amplifier here is its own instance and so its own mismatch
 * draw; the code is the fixture's.
 .include build/xschem/sontank.spice
 .include benches/amp_fixture.inc
 Vrf src 0 dc 0 ac 1
 
-* GSG pad (architecture.md): probe - C1 to ground, probe - R - DUT node, DUT node - C2
-.subckt gsg_pad probe dut
-C1 probe 0 0.53p
+* GSG pad (architecture.md): probe - C1 to ground, probe - R - DUT node,
+* DUT node - C2; gnd is the ground pads' node (the die's vss where a chip is
+* behind the pad, the bench ground for the dummies)
+.subckt gsg_pad probe dut gnd
+C1 probe gnd 0.53p
 R1 probe dut 4
-C2 dut 0 0.1p
+C2 dut gnd 0.1p
 .ends
 
 * bias pad of a trim pin: bond wire, 1.3 pF at the pad, 2.1 kohm from pad to pin
@@ -49,10 +58,11 @@ Rpad pad pin 2.1k
 
 * the amplifier packaged: vsrc is the bench supply, lo the LO level of the
 * mixer load (a bench part, on the bench supply), t0..t5 the trim sources,
-* vdd the on-chip supply behind the bond wire
-.subckt amp_pkg vsrc lo rf_in rf_out t0 t1 t2 t3 t4 t5 ten vdd
+* vdd and vss the on-chip supply and ground behind their bond wires
+.subckt amp_pkg vsrc lo rf_in rf_out t0 t1 t2 t3 t4 t5 ten vdd vss
 Lvdd vsrc vdd 1.4n
-Cvdd vdd 0 1.3p
+Lvss 0 vss 1.4n
+Cvdd vdd vss 1.3p
 xp0 t0 trim0 bias_pad
 xp1 t1 trim1 bias_pad
 xp2 t2 trim2 bias_pad
@@ -60,8 +70,8 @@ xp3 t3 trim3 bias_pad
 xp4 t4 trim4 bias_pad
 xp5 t5 trim5 bias_pad
 xpen ten en bias_pad
-xamp vdd 0 rf_in rf_out trim0 trim1 trim2 trim3 trim4 trim5 en sontank
-xload rf_out lo 0 0 mixer_load
+xamp vdd vss rf_in rf_out trim0 trim1 trim2 trim3 trim4 trim5 en sontank
+xload rf_out lo vss vss mixer_load
 .ends
 
 * Active-inductor test structure: active_inductor alone, its one port lx,
@@ -81,7 +91,7 @@ xload rf_out lo 0 0 mixer_load
 .subckt ai_test vdd lx t0 t1 t2 t3 t4 t5
 xb vdd 0 vdd ib_dac vdd vdd vdd bias
 xd vdd 0 ib_dac t0 t1 t2 t3 t4 t5 idac trim_dac
-xa vdd 0 vdd lx idac active_inductor
+xa vdd 0 vdd lx idac vdd vdd active_inductor
 .ends
 
 * The ports in front of an amplifier's rf_in and of the AI's lx go through
@@ -92,27 +102,38 @@ xa vdd 0 vdd lx idac active_inductor
 * in 10 s at ss_cold, and over 30 minutes a run at ss_hot with the second
 * circuit); 100 uF and less ran at normal steps. The dummies carry
 * no DC and need none (an open behind a DC block would float).
-Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Vp1 p1 vss1 dc 0 ac 1 portnum 1 z0 50
 Cdc1 p1 q1 10u
-xg1 q1 d1 gsg_pad
-xpa vdd vdd d1 out_pa t0s t1s t2s t3s t4s t5s ens vch1 amp_pkg
+xg1 q1 d1 vss1 gsg_pad
+xpa vdd vdd d1 out_pa t0s t1s t2s t3s t4s t5s ens vch1 vss1 amp_pkg
 
 Vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
-xg2 p2 d2 gsg_pad
+xg2 p2 d2 0 gsg_pad
 
+* The short dummy, as drawn, does not short the DUT node itself: it reaches
+* ground through a stacked via from the top metal down to the substrate
+* ties, which the device under test does not have ("De-Embedding
+* Considerations for High Q RFIC Inductors", section I: an ideal short is
+* hard to make where stacked vias reach the lower metals). Estimate of that
+* stack, typed in here: 0.2 ohm (a via array at each of five levels) and
+* 5 pH (about 5 um of stack at about 1 pH/um). The pad fit takes it as part of the pad, so
+* the de-embedded results carry its error, and deembedded_resonance can fail.
 Vp3 p3 0 dc 0 ac 1 portnum 3 z0 50
-xg3 p3 0 gsg_pad
+xg3 p3 s3 0 gsg_pad
+Rvs3 s3 s3v 0.2
+Lvs3 s3v 0 5p
 
-Vp4 p4 0 dc 0 ac 1 portnum 4 z0 50
+Vp4 p4 vss4 dc 0 ac 1 portnum 4 z0 50
 Cdc4 p4 in_pk 10u
 Vspk vspk 0 {vdd}
-xin vspk vdd in_pk out_pk t0s t1s t2s t3s t4s t5s ens vch4 amp_pkg
-* test current into the on-chip vdd for the supply impedance (ac 0 but there)
-Iz 0 vch4 dc 0 ac 0
+xin vspk vdd in_pk out_pk t0s t1s t2s t3s t4s t5s ens vch4 vss4 amp_pkg
+* test current from the on-chip vss into the on-chip vdd, for the supply
+* impedance across the chip (ac 0 but there)
+Iz vss4 vch4 dc 0 ac 0
 
 Vp5 p5 0 dc 0 ac 1 portnum 5 z0 50
 Cdc5 p5 q5 10u
-xg5 q5 d5 gsg_pad
+xg5 q5 d5 0 gsg_pad
 xaip vdd d5 t0s t1s t2s t3s t4s t5s ai_test
 
 Vp6 p6 0 dc 0 ac 1 portnum 6 z0 50
@@ -167,32 +188,33 @@ else
   let ds11f = vecmax(fsp * (ds11 ge ds11pt)) / 1e6
   echo "pads: worst S11 863-928 MHz at rf_in, no pad: packaged $&s11w_pk dB, ideal supply $&s11w_id dB; change $&ds11w dB"
   echo "pads: largest change of S11 at one frequency in the band: $&ds11pt dB at $&ds11f MHz"
-* the sp plot's vectors are not seen from the next analysis' plot
-  set sd_s11 = "$&ds11w"
-* gain at 915 MHz (point 5 of 910-920 MHz in 1 MHz steps)
-  save in_pk out_pk in_id out_id vch4
+* gain at 915 MHz (point 5 of 910-920 MHz in 1 MHz steps), each node
+* against the on-chip vss of its own amplifier
+  save in_pk out_pk vss4 in_id out_id vch4
   ac lin 11 910e6 920e6
   let fac = real(frequency)
   if abs(fac[5] - 915e6) > 1
-    echo "pads: error: the gain sweep has no 915 MHz point, no supply_delta_db"
+    echo "pads: error: the gain sweep has no 915 MHz point: no supply_swing, no supply_gain_db"
   else
-    let g_pk = db(v(out_pk) / v(in_pk))
+    let vin_pk = v(in_pk) - v(vss4)
+    let g_pk = db((v(out_pk) - v(vss4)) / vin_pk)
     let g_id = db(v(out_id) / v(in_id))
     let g915_pk = g_pk[5]
     let g915_id = g_id[5]
-    let dg915 = abs(g915_pk - g915_id)
-    echo "pads: gain at 915 MHz: packaged $&g915_pk dB, ideal supply $&g915_id dB; change $&dg915 dB"
-    let vsw = abs(v(vch4) / v(in_pk))
-    let vsw915 = vsw[5]
-    echo "pads: on-chip vdd swing at 915 MHz, packaged: $&vsw915 times v(rf_in)"
-    let supply_delta_db = $sd_s11
-    if dg915 > supply_delta_db
-      let supply_delta_db = dg915
-    end
-    print supply_delta_db
+    let supply_gain_db = abs(g915_pk - g915_id)
+    echo "pads: gain at 915 MHz: packaged $&g915_pk dB, ideal supply $&g915_id dB; change $&supply_gain_db dB"
+    let vsw = abs((v(vch4) - v(vss4)) / vin_pk)
+    let vdw = abs(v(vch4) / vin_pk)
+    let vsg = abs(v(vss4) / vin_pk)
+    let supply_swing = vsw[5]
+    let vdw915 = vdw[5]
+    let vsg915 = vsg[5]
+    echo "pads: at 915 MHz, packaged: on-chip vdd $&vdw915 and vss $&vsg915 times v(rf_in) - v(vss), each against the bench ground"
+    print supply_swing supply_gain_db
   end
-* on-chip supply impedance of the packaged amplifier (information, DR-5):
-* 1 A into its vdd, every port off
+* on-chip supply impedance of the packaged amplifier (information, R4-10):
+* 1 A from its vss into its vdd, every port off; its peak and the peak's Q
+* from the -3 dB points around it (on the 100-point-a-decade grid)
   alter vp1 ac = 0
   alter vp2 ac = 0
   alter vp3 ac = 0
@@ -201,17 +223,27 @@ else
   alter vp6 ac = 0
   alter vp7 ac = 0
   alter iz ac = 1
-  save vch4
+  save vch4 vss4
   ac dec 100 10e6 5e9
-  let zs = abs(v(vch4))
+  let zs = abs(v(vch4) - v(vss4))
   let fz = real(frequency)
   let zs_pk = vecmax(zs)
-  let fz_pk = vecmax(fz * (zs ge zs_pk)) / 1e6
+  let fz_pk = vecmax(fz * (zs ge zs_pk))
+  let zhalf = zs ge (zs_pk / sqrt(2))
+  let fz_lo = vecmin(fz * zhalf + 1e12 * (1 - zhalf))
+  let fz_hi = vecmax(fz * zhalf)
+  let fz_pkm = fz_pk / 1e6
   set sz_pk = "$&zs_pk"
-  set sz_fpk = "$&fz_pk"
+  set sz_fpk = "$&fz_pkm"
+  if fz_lo > fz[0] and fz_hi < fz[length(fz) - 1]
+    let zq = fz_pk / (fz_hi - fz_lo)
+    set sz_q = "$&zq"
+  else
+    set sz_q = "not found (a -3 dB point lies outside 10 MHz-5 GHz)"
+  end
   ac lin 1 915e6 915e6
-  let zs915 = abs(v(vch4))
-  echo "pads: on-chip supply impedance, packaged: peak $sz_pk ohm at $sz_fpk MHz; $&zs915 ohm at 915 MHz"
+  let zs915 = abs(v(vch4) - v(vss4))
+  echo "pads: on-chip supply impedance vdd-vss, packaged: peak $sz_pk ohm at $sz_fpk MHz, Q $sz_q; $&zs915 ohm at 915 MHz"
   alter iz ac = 0
 * The supply current with the bond wire against the ideal supply (DR-4) is
 * not taken here: at the cold corners a transient after the sp and AC

@@ -6,9 +6,10 @@
 # Floor plan, bottom to top: RF2; bottom tracks (vc n2 n2f vss); MVC MN2D MJ2
 # under M1; M1; M3 with M2 (deep n-well) on its right; channel (vc); tau
 # row: CPT over M3, x's verticals through its bottom plate, and RTAU over
-# M2, its xg end on M2's gate vertical; MJ1 rows; MPU2 MPU3 MP0; top tracks
-# (vdd pg n2 vc ibias); RF1. CF1 CF2 on the left; CT CC CVC on the right,
-# CT and CC on the lx vertical.
+# M2, its xg end on M2's gate vertical; MJ1 rows in an n-well of their own
+# (vwj1); MPU2 MPU3 MP0 in theirs (vdd); top tracks (vdd pg n2 vc ibias);
+# RF1. CF1 CF2 on the left; CT CC CVC on the right, CT and CC on the lx
+# vertical.
 # Metal: m1 in devices, m2 across (straps, tracks), m3 up and down, m4 to
 # the MIM top plates.
 
@@ -42,6 +43,10 @@ set BAND 0.6     ;# strap height over the fingers: the strap couples to the
                  ;# gates and the other terminal's contacts under it
 set TP 0.8       ;# track pitch (m2 tracks, 0.4 wide)
 set DNM 1.8      ;# M2's guard ring centre to its deep n-well edge
+set NWE 0.265    ;# a pfet's n-well edge past its guard ring centre (generator)
+set NWS 1.27     ;# n-well to n-well (nwell.2a): J1's well (vwj1) apart from
+                 ;# the mirror row's (vdd), since X's swing drives J1's
+                 ;# drain-to-well junction into J1's well alone
 
 # ---- Drawing helpers (um; 5 nm grid)
 proc q {v} {expr {round($v*200.0)/200.0}}
@@ -299,7 +304,7 @@ set hyj [gv J1_0 hy]
 set yJ [q [expr {max($ytau + 2*[gv CPT hy] + 1.5, $yA + [gv M2 hy] + $DNM + 4.5 + 0.27) + $hyj}]]
 for {set i 0} {$i < $J1ROWS} {incr i} {set yJ$i [q [expr {$yJ + $i*(2*$hyj + 0.6)}]]}
 set hyp 0; foreach d {MP0 MPU3 MPU2} {set hyp [expr {max($hyp, [gv $d hy])}]}
-set yP [q [expr {[set yJ[expr {$J1ROWS-1}]] + $hyj + 0.6 + $hyp}]]
+set yP [q [expr {[set yJ[expr {$J1ROWS-1}]] + $hyj + 2*$NWE + $NWS + $hyp}]]
 # the cap columns may need the top tracks higher than the pfets do
 set ycl [expr {$yvss + 1.2 + 2*[gv CF2 hy] + 1.6 + 2*[gv CF1 hy] + 2.0}]
 set ycr [expr {$yvss + 1.2 + 2*([gv CT hy] + [gv CC hy] + [gv CVC hy]) + 2*1.6 + 2.0}]
@@ -321,7 +326,7 @@ foreach d {MPU2 MPU3 MP0} {
 put M3 $xc $yA
 set xm2 [q [expr {$xc + [gv M3 hx] + 1.0 + $DNM + 0.4 + [gv M2 hx]}]]
 put M2 $xm2 $yA
-set xd2 [q [expr {$xm2 + [gv M2 hx] + 0.7}]]   ;# M2 drain (vdd) vertical
+set xd2 [q [expr {$xm2 + [gv M2 hx] + 0.7}]]   ;# M2 drain (vdm2) vertical
 # RTAU's xg end right over M2's gate vertical; CPT to its left over M3, its
 # bottom plate 0.3 um clear of RTAU's guard ring
 put RTAU [q [expr {$xm2 - [gv RTAU term]}]] [q [expr {$ytau + [gv RTAU hy] + 0.3}]]
@@ -350,7 +355,9 @@ need {[gv CVC cy] + [gv CVC hy] + 1.99 < $yt_vdd} "the right column reaches the 
 need {[gv MJ2 cx] + [gv MJ2 hx] < [gv M1 cx] + [gv M1 hx]} "MVC MN2D MJ2 are wider than M1"
 need {[gv CPT cx] - [gv CPT hx] > $xc - $corehw} "CPT reaches out of the core"
 need {[lindex [top CPT] 0] + [lindex [top CPT] 2] - 0.4 > [col M3 0] + 0.8} "CPT is not over M3"
-need {$xd2 < $xc + [gv J1_0 hx] - 0.5} "M2's drain vertical misses the J1 rows"
+need {$xd2 > [gv MP0 cx] + [gv MP0 hx] + 0.5} "M2's drain vertical runs into the mirror row"
+need {$xd2 < $xlx - 0.8} "M2's drain vertical runs into the lx vertical"
+need {$yP - $hyp - [set yJ[expr {$J1ROWS-1}]] - $hyj - 2*$NWE > $NWS - 0.001} "J1's n-well is too close to the mirror row's"
 need {[gv RTAU cx] + [gv RTAU term] + 0.5 < $xd2 - 0.2} "RTAU's xg end reaches M2's drain vertical"
 need {[gv RTAU cx] - [gv RTAU hl] + 0.4 < [gv M3 cx] + [gv M3 hx] - 0.1} "RTAU is not beside M3's ring"
 
@@ -416,25 +423,39 @@ foreach x $pgv {
     m3v $x [ypad J1_0 t] $yt_pg
     for {set i 0} {$i < $J1ROWS} {incr i} {gatetap J1_$i t $x}
 }
-# vdd: top track down over all pfets to J1's bottom ring, tapping sources
-# and rings; M2's drain vertical (xd2) comes up to the top track the same way
+# vdd: top track down over all pfets to J1's lowest source strap, tapping
+# sources, and the mirror row's rings; J1's rings are vwj1 (below)
 set vddv [slots [expr {$xc - [gv J1_0 hx] + 0.6}] [expr {$xc + [gv J1_0 hx] - 0.6}] 4.0 \
     [concat $p0x $xv $pgv $m3g $xd2] 1.2]
-foreach x $vddv {m3v $x [yring J1_0 b] $yt_vdd}
-foreach x [concat $vddv $xd2] {
+foreach x $vddv {
+    m3v $x [ysb J1_0] $yt_vdd
     v2 $x $yt_vdd; reach t_vdd $x
     foreach d $pmos {
         if {abs($x - [gv $d cx]) > [gv $d hx] - 0.5} continue
-        v2 $x [ysb $d]; ringtap $d t $x; ringtap $d b $x
+        v2 $x [ysb $d]
+        if {![string match J1_* $d]} {ringtap $d t $x; ringtap $d b $x}
     }
 }
-# one n-well over all pfets
-set nx1 1e9; set nx2 -1e9
-foreach d $pmos {
-    set nx1 [expr {min($nx1, [gv $d cx] - [gv $d hx] - 0.265)}]
-    set nx2 [expr {max($nx2, [gv $d cx] + [gv $d hx] + 0.265)}]
+# vwj1: J1's guard rings (its well tap) joined by an m2 strap down their
+# left ends, a via1 on each ring's m1 side (the m1 sides carry it along the
+# rows); the strap is the port. It keeps clear of the bands' m2 (0.14)
+# and of X: it crosses no X wire.
+set xw [expr {$xc - [gv J1_0 hx] + 0.04}]
+need {[col J1_0 0] - .2 - ($xw + .14) >= 0.14} "vwj1's strap is too close to J1's bands"
+set ywj {}
+for {set i 0} {$i < $J1ROWS} {incr i} {
+    foreach s {b t} {v1 $xw [yring J1_$i $s]; lappend ywj [yring J1_$i $s]}
 }
-r nwell $nx1 [expr {$yJ - $hyj - 0.265}] $nx2 [expr {$yP + $hyp + 0.265}]
+r m2 [expr {$xw-.14}] [expr {[lindex $ywj 0] - .18}] [expr {$xw+.14}] [expr {[lindex $ywj end] + .18}]
+# J1's n-well (vwj1) over its rows, the mirror row's (vdd) over its own
+set jx1 [expr {$xc - [gv J1_0 hx] - $NWE}]; set jx2 [expr {$xc + [gv J1_0 hx] + $NWE}]
+r nwell $jx1 [expr {$yJ - $hyj - $NWE}] $jx2 [expr {[set yJ[expr {$J1ROWS-1}]] + $hyj + $NWE}]
+set nx1 1e9; set nx2 -1e9
+foreach d {MPU2 MPU3 MP0} {
+    set nx1 [expr {min($nx1, [gv $d cx] - [gv $d hx] - $NWE)}]
+    set nx2 [expr {max($nx2, [gv $d cx] + [gv $d hx] + $NWE)}]
+}
+r nwell $nx1 [expr {$yP - $hyp - $NWE}] $nx2 [expr {$yP + $hyp + $NWE}]
 
 # ---- M3 (cascode): drain x above, source a below
 band M3 d t
@@ -443,7 +464,7 @@ gates M3
 foreach x $xv {v2 $x $yx}
 set ya3 [yband M3 b]
 
-# ---- M2 (follower) in its own p-well: drain vdd above, source lx below
+# ---- M2 (follower) in its own p-well: drain vdm2 above, source lx below
 set x2r [expr {[gv M2 cx] + [gv M2 hx]}]
 band M2 d t {} [expr {$xd2 + 0.2}]
 band M2 s b {} [expr {$xlx + 0.2}]
@@ -459,7 +480,11 @@ foreach j [list 0 [gv M2 n]] {
     v1 $x [yring M2 b]
 }
 v2 $xlx [yband M2 b]
-# deep n-well with its n-well ring (vdd); m1 on the ring where the drain rises
+# deep n-well with its n-well ring on the drain (vdm2), tapped where the
+# drain rises: the island's currents (drain, and lx's swing through the
+# p-well-to-deep-n-well junction) return through vdm2's own filter, and the
+# deep n-well's capacitance to the substrate adds to that filter's; vdm2
+# sits near the supply, above lx, so the junction stays reverse-biased
 set dx1 [expr {[gv M2 cx] - [gv M2 hx] - $DNM}]; set dx2 [expr {$x2r + $DNM}]
 set dy1 [expr {[gv M2 cy] - [gv M2 hy] - $DNM}]; set dy2 [expr {[gv M2 cy] + [gv M2 hy] + $DNM}]
 box values [q $dx1]um [q $dy1]um [q $dx2]um [q $dy2]um
@@ -468,7 +493,10 @@ set ydr [expr {$dy2 + 0.03}]
 r mcon [expr {$xd2-.085}] [expr {$ydr-.085}] [expr {$xd2+.085}] [expr {$ydr+.085}]
 set yd2 [yband M2 t]
 v2 $xd2 $yd2; v12 $xd2 $ydr
-m3v $xd2 $yd2 $yt_vdd
+# the drain vertical up past the J1 rows, as far as the vdd track's lower
+# edge less 0.3 (not joined to it): the port vdm2, for the top's filter
+set yd2t [expr {$yt_vdd - 0.5}]
+m3v $xd2 $yd2 $yd2t
 
 # ---- Tau row: RTAU and CPT between x and xg
 set yrt [gv RTAU cy]
@@ -621,6 +649,10 @@ pin ibias metal2 [between t_ib] $yt_ib
 pin vss metal2 [expr {([gv CF2 cx] - [gv CF2 hx] + $xcs - .5)/2.0}] $yvss
 pin lx metal3 $xlx [expr {($yg1 + [yband M2 b])/2.0}]
 pin tank metal4 [lindex [top CC] 0] [gv CC cy]
+# vwj1 on its strap beside J1_0's middle, vdm2 on the drain vertical
+# between the J1 rows and the mirror row (both clear of vias)
+pin vwj1 metal2 $xw [gv J1_0 cy]
+pin vdm2 metal3 $xd2 [expr {([set yJ[expr {$J1ROWS-1}]] + $hyj + $yP - $hyp)/2.0}]
 
 select top cell
 gds write build/layout/active_inductor.gds

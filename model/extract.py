@@ -54,11 +54,11 @@ FREQ_GRID = (0.45e9, 0.55e9, 0.65e9, 0.75e9, 0.85e9, 0.95e9, 1.05e9, 1.15e9,
              1.3e9, 1.45e9, 1.6e9, 1.8e9)
 B_UNITS = 40           # the DAC's always-on base units (trim_search.inc's trim_b)
 BIAS_NODES = ("vdd", "rf_in", "rf_out", "xdut.tank", "xdut.lx", "xdut.xai.x", "xdut.xai.xg",
-              "xdut.xai.a", "xdut.xcg.g", "xdut.xcg.cd")
+              "xdut.xai.a", "xdut.xcg.g", "xdut.xcg.cd", "xdut.vdm2")
 BIAS_TOL = 5e-3        # V: transient against operating point
 DEVICES = {            # name: (schematic netlist, instance, d, g, s, b as bias nodes)
     "m1": ("active_inductor", "XM1", "xdut.xai.a", "xdut.lx", "0", "0"),
-    "m2": ("active_inductor", "XM2", "vdd", "xdut.xai.xg", "xdut.lx", "xdut.lx"),
+    "m2": ("active_inductor", "XM2", "xdut.vdm2", "xdut.xai.xg", "xdut.lx", "xdut.lx"),
     "cg": ("cg_input", "XMCG", "xdut.xcg.cd", "xdut.xcg.g", "rf_in", "0"),
 }
 SWEEP_V = 0.04

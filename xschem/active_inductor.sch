@@ -30,7 +30,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 450 2 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 510 2 0 {name=l11 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l12 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 20 480 2 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 480 2 0 {name=l13 sig_type=std_logic lab=vwj1}
 T {J1: 12 x MP0, ~0.8 mA at code 21; L 1 halves its drain and contact capacitance on X against L 2 (extracted, most of C_X), gds ~0.12 mS} 160 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MPU2 W=17 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -112,7 +112,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 320 0 0 {name=M2 W=10 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1120 290 2 0 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 290 2 0 {name=l49 sig_type=std_logic lab=vdm2}
 C {devices/lab_pin.sym} 1120 350 2 0 {name=l50 sig_type=std_logic lab=lx}
 C {devices/lab_pin.sym} 1080 320 0 0 {name=l51 sig_type=std_logic lab=xg}
 C {devices/lab_pin.sym} 1120 320 2 0 {name=l52 sig_type=std_logic lab=lx}
@@ -138,6 +138,11 @@ C {devices/iopin.sym} -500 -60 0 0 {name=p65 lab=lx}
 C {devices/lab_pin.sym} -500 -60 2 0 {name=l66 sig_type=std_logic lab=lx}
 C {devices/iopin.sym} -500 -30 0 0 {name=p67 lab=ibias}
 C {devices/lab_pin.sym} -500 -30 2 0 {name=l68 sig_type=std_logic lab=ibias}
+C {devices/iopin.sym} -500 0 0 0 {name=p69 lab=vwj1}
+C {devices/lab_pin.sym} -500 0 2 0 {name=l70 sig_type=std_logic lab=vwj1}
+C {devices/iopin.sym} -500 30 0 0 {name=p71 lab=vdm2}
+C {devices/lab_pin.sym} -500 30 2 0 {name=l72 sig_type=std_logic lab=vdm2}
+T {vwj1: J1's n-well (its body) on a pin of its own. X swings hundreds of times v(rf_in), and J1's drain-to-well junction (about 57 % of C_X) carries that current into the well: the top feeds the well through a resistor from vdd and closes it to vss beside J1 (no DC flows). vdm2: M2's drain, which carries the tank's circulating current; the top feeds it through a filter of its own (R5-3).} -600 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=RTAU W=5.73 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l1001 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2200 -30 2 0 {name=l1002 sig_type=std_logic lab=x}

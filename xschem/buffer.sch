@@ -19,6 +19,9 @@ C {devices/iopin.sym} 0 -330 0 0 {name=p10 lab=out}
 C {devices/lab_pin.sym} 0 -330 2 0 {name=l11 sig_type=std_logic lab=out}
 C {devices/iopin.sym} 0 -300 0 0 {name=p12 lab=ibias}
 C {devices/lab_pin.sym} 0 -300 2 0 {name=l13 sig_type=std_logic lab=ibias}
+C {devices/iopin.sym} 0 -270 0 0 {name=p14 lab=vdf}
+C {devices/lab_pin.sym} 0 -270 2 0 {name=l15 sig_type=std_logic lab=vdf}
+T {vdf: MF's drain on a pin of its own. MF carries the mixer load's RF current; the top feeds vdf through a resistor from vdd with a capacitor to vss beside MF, so that current closes on chip (R5-3). vdd stays for the p-wells' deep n-well tie.} 0 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -150 0 0 {name=CB model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -180 2 0 {name=l15 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 100 -120 2 0 {name=l16 sig_type=std_logic lab=in}
@@ -32,7 +35,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 350 0 0 {name=MF W=80 L=0.15 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 320 2 0 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 320 2 0 {name=l24 sig_type=std_logic lab=vdf}
 C {devices/lab_pin.sym} 80 350 0 0 {name=l25 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 120 380 2 0 {name=l26 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 120 350 2 0 {name=l27 sig_type=std_logic lab=out}

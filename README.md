@@ -8,19 +8,21 @@ process, supply, temperature and mismatch; a source follower drives a
 passive-mixer load. Trim is the design problem: the active inductor's
 inductance is C_X / (gm1 gm2), and both transconductances drift.
 
-This is the second circuit: every block as transistors (xschem schematics);
-the active inductor and the trim DAC are drawn in Magic Tcl (layout/) and
-every bench simulates them extracted from their layouts. The bias, the
-common gate, the buffer and the top-level routes are schematics, the routes
-with estimated wire loads. A Verilog-A model (model/sontank_model.va,
-compiled by OpenVAF) takes its parameters from block simulations at each
-corner and carries the code sweep, compression and IIP3 records. The
-datasheet is doc/datasheet.md.
+This is the product circuit's first part: every block as transistors
+(xschem schematics); the active inductor and the trim DAC are drawn in Magic
+Tcl (layout/) and every bench simulates them extracted from their layouts.
+The bias, the common gate, the buffer, the top-level routes and the supply
+filters are schematics, the routes with estimated wire loads. A pin en
+powers the amplifier down; the RF currents that reach the supply close on
+chip through local filters (below). A Verilog-A model
+(model/sontank_model.va, compiled by OpenVAF) takes its parameters from
+block simulations at each corner and carries the code sweep, compression
+and IIP3 records. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
 ```
-                         vdd (RF decoupling: 200 pF MOS; damped bulk: 3 ohm + 290 pF MOS)
+                         vdd (local RC filters per RF path; damped bulk: 6 ohm + 67 pF MOS)
                           |
  rf_in --> [cg_input] --tank--||-- lx <--> [active_inductor]  M1 M3 M2 J1 J2, C_T,
            booster MB -> CG gate   Cc  |              ^        RTAU || CPT to M2's gate
@@ -34,7 +36,25 @@ datasheet is doc/datasheet.md.
 
 One block a file in xschem/: bias, cg_input, active_inductor, trim_dac,
 buffer, mixer_load and the top sontank (ports vdd vss rf_in rf_out
-trim0..trim5). Each device carries a comment giving the reason for its size.
+trim0..trim5 en). Each device carries a comment giving the reason for its size.
+
+Power-down: en high runs the amplifier; en low clamps the bias mirrors, cuts
+the cascode divider through its series switch and leaves the supply current
+under 1 uA (row off_current); the trim pins may stay set. en rising with the
+code set wakes the amplifier to within 1 dB of its gain in a few us (row
+wake_time), and a supply ramp with en high and the code set brings it up
+without help (row power_up).
+
+The supply: X swings hundreds of times v(rf_in), and M2, the buffer and the
+input stage draw RF current, so each path that carries RF into vdd has a
+local filter in the top cell, a resistor from vdd with a MOS capacitor to
+vss beside it: J1's n-well (pin vwj1 of the active inductor, 1.9 kohm, no DC),
+M2's drain (vdm2, 1 kohm), the buffer follower's drain (vdf, about 0.5 kohm)
+and the active inductor's PFET rail (vdd_ai, about 40 ohm, taken from X's
+headroom). The bulk decoupling (8,000 um^2 of MOS gate behind about 6 ohm)
+damps the bond wires' resonance. MOS gate in the top cell: 18,800 um^2 in
+all (bulk 8,000, the inductor's rail 6,000, the buffer 2,400, J1's well and
+M2's drain 1,200 each), against 61,000 um^2 before these filters.
 
 ## Results
 
@@ -108,6 +128,10 @@ project, rebuilds and reruns; the row it names must then fail.
   procedure still trims the transistors (to code 27 at tt, whose resonance
   is that of code 23), but the model, which takes the DAC's binary weights,
   is 4.3 % off there: row model_agreement, a figure of the model bench.
+- tests/faults/cascode_switch_gate_on_en.patch (circuit, power-down,
+  signoff/sontank.toml): the cascode divider's series switch gets en on its
+  gate instead of en inverted, so the divider conducts with en low; row
+  off_current.
 - tests/faults/dac_trim1_on_trim0.patch (layout, signoff/core.toml): a
   slip in the layout's bit-to-line map sends trim1's switch gates to the
   trim0 track; LVS of trim_dac fails.

@@ -146,9 +146,9 @@ of synthetic laws checks it (tests/test_trim_search.py).
 6. End-of-range miss: when the stepping stops at code 0 or 63 with 915 MHz
    still beyond it (the procedure prints "end-of-range miss"), the part can't
    be trimmed onto 915 MHz. Record the code and the resonance it leaves; the
-   extracted error budget (doc/error_budget.md) leaves 8 and 15 codes to
-   spare at the extreme corners, so such a part lies outside the modelled
-   spread: check supply, temperature and input level, then reject it.
+   extracted error budget (doc/error_budget.md) leaves 4 codes to spare at
+   the top (ss_hot) and 3 at the bottom (ff_cold) for a 3 sigma mismatch
+   sample, so such a part lies outside the modelled spread: check supply, temperature and input level, then reject it.
 
 Codes the procedure picked, R1 (extracted): 25 at tt, 48 at ss_hot, 41 at
 ss_cold, 11 at ff_hot, 8 at ff_cold; each is also the best of all 64 codes

@@ -197,3 +197,38 @@ sweep lines):
   samples), and any extraction beyond capacitance (signoff extracts C only,
   Magic no inductance), so wire resistance and inductance on X and lx are
   not in these figures.
+
+## Lines added for the product circuit's first part
+
+The tables above are of the second circuit's runs (before the supply
+filters of the product circuit). Three lines they did not carry:
+
+- **Extraction, split.** Of the -21.63 % that extraction moves f0 at code
+  32, tt, Magic's second count of each cap_mim_m3_1 (about 4.3-4.5 % of
+  each MIM counted again as metal4-metal3 plate capacitance between its
+  plates, which silicon does not have) is -0.024 %: `make mim-count`
+  (sontank/mimcount.py) takes every such count off the extracted core and
+  moves f0 at the trimmed code, tt, from 920.452 to 920.673 MHz (run of the
+  second circuit's core, code 25). The wiring is the rest, -21.6 %; it sits
+  mostly on X (-0.27 % of f0 per fF there), whose drawn capacitance is
+  109.8 fF in the second circuit's core and 108.99 fF with J1's n-well on
+  its own net (`signoff extract signoff/core.toml active_inductor`, read
+  off the extracted netlist). The 'tool:' row mim_double_count in
+  signoff/pending carries the count; signoff's extraction is used as it is.
+- **Model.** The kit has two ngspice libraries. signoff uses
+  libs.tech/combined; the design review's side deck gave the same amplifier
+  netlist 2.5 % lower with libs.tech/ngspice (897.2 against 920.5 MHz at
+  code 25, tt). Not rerun here: this netlist does not load with
+  libs.tech/ngspice (it has no lvt bin for the booster MB's size). Counted
+  as a model line of about -2.5 % on the low side: it costs about three
+  codes at tt, inside the codes to spare above.
+- **R_S's heads.** The beta multiplier's R_S is two short res_high_po
+  segments; the kit's model gives their contact heads no temperature
+  coefficient, which lowers R_S's coefficient from about 450 to 290 ppm/K
+  and with it the hold error at 85 C (doc/design_notes.md). If silicon's
+  heads do drift, the hot hold error returns toward the one-piece
+  resistor's; the same two segments raised the spread before trim from
+  2.64 to 3.67 % (30 samples, tt), so the 3 sigma line above becomes
+  about 11 % and the codes to spare at 3 sigma shrink by about three at
+  each end: a risk that the trim range row does not see (it is judged at
+  the nominal corners).
