@@ -17,29 +17,23 @@ Sontank noise: noise figure at 915 MHz after trim, from .noise, 50 ohm source at
 * the trimmed code's own resonance. Written for the datasheet's plots:
 * nf_curve.txt, the NF against frequency over 0.8-1.03 GHz (24 points).
 *
-* Hand check (tt, trimmed code 26, resonance 916.3 MHz; from a run of this
-* deck and of the same circuit with a 1 A ac current across each channel):
-* the CG device (gm 15.6 mS, gm+gmb 17.0 mS, go 0.96 mS, R_B 407 ohm,
-* Rsp = 50 || R_B = 44.5 ohm) gives, with channel noise 4kT gamma gm,
-*   F - 1 = (T / 290 K) gamma gm Rs / ((gm + gmb + go) Rsp)^2 = 1.26 gamma,
-* and its transimpedance to rf_out over the source's is 64.5 ohm against
-* 62.4 ohm by this formula. .noise gives 2.05, i.e. gamma 1.53 from the
-* kit's model (a lone nfet_01v8_lvt at 0.8 mA gives 1.5 to 1.6 for L 0.15
-* to 0.5 um; every device here gives 1.1 to 2.1 the same way), against 0.8
-* in the architecture's budget. A source volt puts 8.7 mA into the tank node
-* (10 mA at an ideal match; R_B takes the rest). The active inductor's noise
-* currents sit at lx, behind the Cc : C_T step-up (|v_lx / v_tank| 2.3 at
-* 915 MHz): a current at lx reaches rf_out through 942 ohm, one into the tank
-* node through 567 ohm, so each counts 2.8 times in power. A channel current
-* of g (4kT gamma g) at lx adds F - 1 = 1.035 gamma g (942 ohm / 4.955)^2 /
-* 50 ohm = 750 ohm gamma g: M2 (gm 0.93 mS, gamma 1.57) 1.1. M1's current
-* reaches rf_out through 397 ohm (the gyrator): g = gm1 (397 / 942)^2
-* = 2.9 mS = 1 / (gm1 (w0 L)^2) with gm1 16.1 mS, w0 L 147 ohm; F - 1 = 3.3.
-* J1 (gm 5.7 mS) adds 1.4.
-* What dominates (tt): the active inductor, 63 % of the output noise (F - 1
-* of 6.3: M1 3.3, J1 1.4, M2 1.1, M3 0.3, J2 0.3), then the CG device 21 %
-* (2.05), then the source itself 10.5 %; R_D and R_B add 0.24 and 0.11, the
-* buffer 0.13, the DAC and bias mirrors under 0.01 (their gates filtered).
+* Hand check (tt, trimmed code 25, resonance 915.0 MHz, NF 6.21 dB; this
+* deck in the clean-clone .ci/run of the product circuit's first part, and
+* the cg bench at the same code for the CG device's gm): the gm-boosted CG
+* matches 50 ohm with R_B (about 407 ohm) beside it, so the input's own
+* transconductance is g_in = gm (1 + A) + gmb = 1/50 - 1/407 = 17.5 mS, and a
+* source volt puts g_in / 2 = 8.8 mA into the CG. The CG's channel noise
+* current (4kT gamma gm, gm 5.38 mS) sits between its drain and its source,
+* whose node sees Rsp = 50 || R_B = 44.5 ohm, so 1 / (1 + g_in Rsp) = 1 / 1.78
+* of it reaches the drain:
+*   F - 1 = gamma gm / ((1 + g_in Rsp)^2 (g_in / 2)^2 Rs) = 0.44 gamma.
+* .noise gives 0.653 for the CG device: gamma 1.48, as the kit's nfet_01v8_lvt
+* gave alone before (1.5 to 1.6). What dominates (tt): the input stage adds
+* F - 1 = 1.81 (the booster MB 0.76, the CG 0.65, the booster's load RLB 0.16
+* with its heads, R_D 0.11, R_B 0.05), the active inductor 1.34 (M2's two
+* fingers 0.13 each, J2 0.06, M1's many fingers and the rest below the
+* ranked ten), the buffer 0.03, the DAC, bias and decoupling none; with the
+* source's 1, F = 4.18, NF 6.21 dB: the shares add up to the figure.
 .include build/xschem/sontank.spice
 .include benches/amp_fixture.inc
 Vrf src 0 dc 0 ac 1

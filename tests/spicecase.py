@@ -27,6 +27,23 @@ def spice_number(text):
     return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
 
 
+def figure(line, names, found):
+    """Read LINE as a printed figure `NAME = VALUE`, NAME matching the regex
+    NAMES: store float(VALUE) in FOUND[NAME] and return True; return False
+    for any other line. ValueError on a garbled value or a name printed
+    twice (a figure must be a plain number, printed once)."""
+    m = re.match(r"^(%s)\s*=\s*(.*)$" % names, line)
+    if not m:
+        return False
+    name, value = m.group(1), m.group(2).strip()
+    if not re.fullmatch(NUMBER, value):
+        raise ValueError("garbled figure: %r" % line)
+    if name in found:
+        raise ValueError("%s printed twice" % name)
+    found[name] = float(value)
+    return True
+
+
 def param(text, name):
     """The value of the deck's one line `.param NAME = VALUE`."""
     hits = re.findall(r"^\.param\s+%s\s*=\s*(\S+)\s*$" % name, text, flags=re.M)

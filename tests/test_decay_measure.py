@@ -27,7 +27,7 @@ from pathlib import Path
 import pytest
 
 import spicecase
-from spicecase import NUMBER, param, run
+from spicecase import NUMBER, figure, param, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -53,15 +53,11 @@ def parse(out):
     ValueError on a garbled or repeated figure."""
     res = {"figure": None, "ok": None, "grow": None, "node": None, "how": None,
            "errors": [], "slowest": []}
+    found = {}
     for line in out.splitlines():
         s = line.strip()
-        m = re.match(r"^tau_ns\s*=\s*(.*)$", s)
-        if m:
-            if not re.fullmatch(NUMBER, m.group(1)):
-                raise ValueError("garbled figure: %r" % s)
-            if res["figure"] is not None:
-                raise ValueError("tau_ns printed twice")
-            res["figure"] = float(m.group(1))
+        if figure(s, "tau_ns", found):
+            res["figure"] = found["tau_ns"]
             continue
         m = re.match(r"^decay_case: dm_ok (\S+) grow (\S+) node (\S+) how (\S+)$", s)
         if m:

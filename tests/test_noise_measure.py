@@ -22,6 +22,8 @@ from pathlib import Path
 
 import pytest
 
+from spicecase import NUMBER, figure
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "noise_known.sp"
 RS = 50.0
@@ -30,7 +32,6 @@ NF_TOL_DB = 0.1
 PCT_TOL = 0.06  # shares are printed to 0.1 %
 ADD_TOL = 6e-4  # what a part adds to F is printed to 0.001
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 # ---------------------------------------------------------------- shared functions
@@ -87,15 +88,11 @@ def run(text, folder):
 def parse(out):
     """nf_db (or None), the ranked contributors, the groups and the error lines."""
     res = {"nf_db": None, "ranked": [], "groups": {}, "errors": [], "ok": None}
+    found = {}
     for line in out.splitlines():
         s = line.strip()
-        m = re.match(r"^nf_db\s*=\s*(\S+)$", s)
-        if m:
-            if not re.fullmatch(NUMBER, m.group(1)):
-                raise ValueError("garbled figure: %r" % s)
-            if res["nf_db"] is not None:
-                raise ValueError("nf_db printed twice")
-            res["nf_db"] = float(m.group(1))
+        if figure(s, "nf_db", found):
+            res["nf_db"] = found["nf_db"]
             continue
         m = re.match(r"^noise_case: nm_ok (\S+)$", s)
         if m:

@@ -55,15 +55,11 @@ def parse(out, figure, case):
     ratios and worst code (ring), the error lines. ValueError on a garbled or
     repeated figure."""
     res = {"figure": None, "ok": None, "ratios": {}, "worst_code": None, "errors": []}
+    found = {}
     for line in out.splitlines():
         s = line.strip()
-        m = re.match(r"^%s\s*=\s*(.*)$" % figure, s)
-        if m:
-            if not re.fullmatch(NUMBER, m.group(1)):
-                raise ValueError("garbled figure: %r" % s)
-            if res["figure"] is not None:
-                raise ValueError("%s printed twice" % figure)
-            res["figure"] = float(m.group(1))
+        if spicecase.figure(s, figure, found):
+            res["figure"] = found[figure]
             continue
         m = re.match(r"^%s: (st|pw)_ok (\S+)$" % case, s)
         if m:

@@ -20,7 +20,7 @@ import re
 import pytest
 
 import spicecase
-from spicecase import NUMBER
+from spicecase import NUMBER, figure
 
 F_HZ = 915e6
 R_OHM = 1e3
@@ -36,15 +36,11 @@ def parse(out):
     (start s, gain V/V, dB) and the error lines. ValueError on a garbled or
     repeated figure."""
     res = {"settle_ns": None, "ok": None, "windows": [], "errors": []}
+    found = {}
     for line in out.splitlines():
         s = line.strip()
-        m = re.match(r"^settle_ns\s*=\s*(.*)$", s)
-        if m:
-            if not re.fullmatch(NUMBER, m.group(1)):
-                raise ValueError("garbled figure: %r" % s)
-            if res["settle_ns"] is not None:
-                raise ValueError("settle_ns printed twice")
-            res["settle_ns"] = float(m.group(1))
+        if figure(s, "settle_ns", found):
+            res["settle_ns"] = found["settle_ns"]
             continue
         m = re.match(r"^window_case: wg_ok (\S+)$", s)
         if m:

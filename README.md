@@ -58,45 +58,50 @@ M2's drain 1,200 each), against 61,000 um^2 before these filters.
 
 ## Results
 
-Verdict of the last whole run (2026-12-24, the tree as committed):
-`signoff run signoff/sontank.toml -j 8` ends `SIGNOFF OPEN` (15 of 17 rows
-met; missed and listed in signoff/pending: trim_level_detune and
-input_p1db; the stretch row iip3 is printed as missed and gates nothing;
-the two planted circuit faults caught), and `signoff run signoff/core.toml
--j 8` ends `SIGNOFF PASS`. Not signed off: only `SIGNOFF PASS` is.
+Verdict of the last whole runs (2026-12-24, a clean clone of this tree with
+an empty HOME, `bash .ci/run`): `signoff run signoff/sontank.toml -j 8`
+ends `SIGNOFF OPEN` (20 of 27 rows met; missed and listed in
+signoff/pending: trim_level_detune, input_p1db, trim_hold,
+trim_hold_mismatch, supply_swing, source_stability_tau, cg_margin; the
+stretch row iip3 is printed as missed and gates nothing; the three planted
+circuit faults caught), and `signoff run signoff/core.toml` ends `SIGNOFF
+PASS`. Not signed off: only `SIGNOFF PASS` is.
 
-Extracted: `signoff run signoff/sontank.toml -j 8` on this tree
-(2026-12-24), the active inductor and trim DAC from their layouts
+Extracted: that run, the active inductor and trim DAC from their layouts
 (signoff's Magic extraction, capacitance only), the other blocks schematic,
-ngspice 45, sky130A. Schematic: `signoff sim
-signoff/sontank.toml BENCH --corner C --samples 0 --schematic`, every block
-from its xschem netlist, with no wire on X (trim and noise only; the other
-rows were not run on the schematic). Corners: tt 1.8 V 27 C; ss 1.71 V with
-high R and C at 85 and -40 C; ff 1.89 V with low R and C at 85 and -40 C.
-The model rows are the Verilog-A model's, its parameters extracted by the
-model bench from the extracted core at each corner in the same run; nothing
-else is from a model. Each cell: extracted / schematic. doc/datasheet.md has
+ngspice 45, sky130A. Schematic: `make datasheet-runs` on the same tree
+(every block from its xschem netlist, no wire on X; trim and noise shown
+here). Corners: tt 1.8 V 27 C; ss 1.71 V with high R and C at 85 and -40 C;
+ff 1.89 V with low R and C at 85 and -40 C. The model rows are the
+Verilog-A model's, its parameters extracted by the model bench from the
+extracted core at each corner in the same run; nothing else is from a
+model. Each cell: extracted, or extracted / schematic. doc/datasheet.md has
 every row at every corner from the runs named there.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| resonance after trim, % (code) | <= 1.5 | 0.60 (25) / 0.53 (7) | 0.01 (48) / 0.23 (25) | 0.26 (41) / 0.22 (21) | 0.55 (11) / 7.67 (0) | 0.76 (8) / no trim | met extracted; the schematic's code 0 is above 915 MHz at ff |
-| resonance, 30 mismatch samples, each trimmed, % | <= 1.5 | worst 0.63 | | | | | met extracted |
-| spread before trim, code 32, sigma/mean | stretch | 2.64 % | | | | | printed |
-| trim range, code 0 / 63, MHz | <= 750 / >= 1080 | 623 / 1294 (798 / 1646 schematic) | | | | | met extracted (tt row) |
-| tuned gain at 915 MHz, dB | >= 10 | 30.3 / 31.0 | 24.6 / 27.3 | 25.9 / 28.1 | 27.9 / 24.2 | 29.0 / - | met |
-| -3 dB bandwidth, MHz | 30-150 | 62.2 / 65.5 | 97.2 / 81.4 | 94.1 / 82.7 | 97.8 / 92.0 | 90.6 / - | met |
-| noise figure at 915 MHz, dB | <= 8 | 6.20 / 6.13 | 7.63 / 7.59 | 5.47 / 5.44 | 6.49 / 6.78 | 4.63 / - | met |
-| S11 863-928 MHz, de-embedded, dB | <= -10 | -27.8 | -17.4 | -20.7 | -24.0 | -20.0 | met extracted |
-| ring ratio after a step (codes 0, trimmed, 63) | <= 0.05 | 0.0018 | 0.0020 | 0.0037 | 0.0009 | 0.0022 | met extracted |
-| start-up current, uA | >= 5 | 20.1 | 19.4 | 14.4 | 27.5 | 20.5 | met |
-| supply power, mW | <= 11 | 7.51 | | | | | met extracted (tt row) |
-| core alone after trim, % (signoff/core.toml) | <= 1.5 | 0.31 (20) | 0.41 (42) | 0.12 (36) | 0.40 (8) | 0.76 (4) | met extracted |
-| model agreement, % (model against transistors, codes 0, 32, 63, trimmed) | <= 2 (tt) | 0.97 | 1.50 | 0.98 | 1.47 | 0.86 | met (tt row); model, parameters from the extracted core |
-| IIP3 on the model, dBm | stretch >= -15 | -64.8 | -55.7 | -59.7 | -58.4 | -63.2 | missed (stretch, gates nothing); model |
-| own: resonance shift at -70 dBm against -100 dBm, % | +-0.5 | -1.82 (-0.26 at -80 dBm) | | | | | missed extracted (signoff/pending) |
-| own: input P1dB, dBm | >= -40 | -70.7 (model -67.9) | | | | | missed extracted (signoff/pending) |
-| own: headroom on X at code 63, mV | >= 50 | 207 | 118 | 89 | 306 | 284 | met extracted |
+| resonance after trim, % (code) | <= 1.5 | 0.003 (25) / 0.75 (7) | 0.29 (46) / 0.07 (23) | 0.45 (41) / 0.08 (21) | 0.63 (13) / 6.16 (0) | 0.42 (10) / no trim | met extracted; the schematic's code 0 is above 915 MHz at ff |
+| trim range, code 0 / 63, MHz | <= 750 / >= 1080 | 620 / 1282 | | | | | met extracted (tt row) |
+| tuned gain at 915 MHz, dB | >= 10 | 29.0 / 29.8 | 22.6 / 25.9 | 24.2 / 26.6 | 27.0 / 24.9 | 27.8 / - | met |
+| -3 dB bandwidth, MHz | 30-150 | 72.3 | 124.0 | 113.7 | 104.9 | 99.3 | met extracted |
+| noise figure at 915 MHz, dB | <= 8 | 6.21 / 6.16 | 7.57 / 7.52 | 5.47 / 5.45 | 6.60 / 6.80 | 4.75 / - | met |
+| S11 863-928 MHz, de-embedded, dB | <= -10 | -22.9 | -18.0 | -20.4 | -24.8 | -22.7 | met extracted |
+| ring ratio after a step (codes 0, trimmed, 63) | <= 0.05 | 0.0017 | 0.0019 | 0.0033 | 0.0008 | 0.0012 | met extracted |
+| start-up current, uA | >= 5 | 20.1 | 20.1 | 14.5 | 27.0 | 19.7 | met |
+| supply power, mW | <= 11 | 7.45 | | | | | met extracted (tt row) |
+| model agreement, % | <= 2 (tt) | 1.04 | 1.97 | 1.16 | 1.54 | 0.91 | model, parameters from the extracted core |
+| own: headroom on X at code 63, mV | >= 50 | 196 | 102 | 81 | 297 | 283 | met extracted |
+| own: off current (en low), uA | <= 1 (tt) | 0.016 | 0.032 | 0.008 | 0.88 | 0.013 | met (tt row); the other corners from `signoff sim ... enable --corner C` |
+| own: wake time (en rising), us | <= 5 | 2.5 | 2.5 | 2.5 | 2.0 | 2.0 | met extracted |
+| own: power-up, gain against AC, dB | <= 1 | 0.020 | 0.016 | 0.025 | 0.021 | 0.012 | met extracted |
+| own: supply gain change (wires on vdd and vss), dB | <= 0.5 | 0.14 | 0.02 | 0.005 | 0.04 | 0.08 | met extracted |
+| own: supply swing v(vdd)-v(vss) / v(rf_in) | <= 0.05 | 0.123 | 0.049 | 0.049 | 0.113 | 0.120 | missed extracted (signoff/pending) |
+| own: least Re(Z_in) 10 MHz-10 GHz, ohm | >= 0 | 19.6 | 18.6 | 18.4 | 20.5 | 19.9 | met extracted |
+| own: slowest decay, rf_in open or shorted, ns | <= 10 | 6.4 | 3.5 | 3.3 | 3.2 | 12.5 | missed at ff_cold (signoff/pending) |
+| own: CG Vds - Vdsat, mV | >= 100 | 188 | 65 | 148 | 220 | 319 | missed at ss_hot (signoff/pending) |
+| own: one code over temperature and supply, % | <= 1.5 | 5.57 (-2.30 / +4.01 / -5.57 / -0.92) | | | | | missed (signoff/pending) |
+| own: resonance shift at -70 dBm, % | +-0.5 | -1.38 (-0.19 at -80 dBm) | | | | | missed (signoff/pending) |
+| own: input P1dB, dBm | >= -40 | -69.9 | | | | | missed (signoff/pending) |
 
 The schematic's resonance at a code is 21.6 % above the extracted one
 (doc/error_budget.md): the drawn X carries 98 fF that the schematic has no
@@ -109,7 +114,7 @@ layout_trim_dac.png).
 signoff/pending is the printed list of what is not met or not built yet.
 doc/design_notes.md holds each design failure met, its cause and its fix,
 and the attempts on noise and bandwidth; doc/review.md the review table
-(DR-1 to DR-12, the second review's cases, R3-1 to R3-13);
+(DR-1 to DR-12, the second review's cases, R3-1 to R3-13, R4 and R5);
 doc/error_budget.md the spread of the resonance and the trim it needs;
 doc/crossings.md the corners the locked list does not hold;
 doc/datasheet.md the IP's datasheet (pins, figures at every corner, the
@@ -138,14 +143,15 @@ project, rebuilds and reruns; the row it names must then fail.
 
 ## The trim procedure (datasheet)
 
-benches/trim_search.inc is the procedure as ngspice control lines: measure
+Run it with en high and the part settled. benches/trim_search.inc is the
+procedure as ngspice control lines: measure
 the resonance (peak of |v(rf_out)/v(rf_in)| in 0.4-1.8 GHz; a peak on the
 window's edge is no resonance) at codes 16 and 48, fit f0 = a (40 + code)^p,
 predict the code, step by one code while the error falls, clamp to 0..63 and
 print an end-of-range miss. Measure the resonance with an input of -80 dBm
 or less: the tank detunes with level (benches/level.sp at tt, extracted
-core: -0.26 % of resonance at -80 dBm and -1.82 % at -70 dBm against
--100 dBm). doc/datasheet.md gives the procedure step by step, with its
+core: -0.19 % of resonance at -80 dBm and -1.38 % at -70 dBm against
+-100 dBm, in the run above). doc/datasheet.md gives the procedure step by step, with its
 verification and what to do at an end-of-range miss.
 
 ## Tools it needs
@@ -171,8 +177,8 @@ bash .ci/run
 `.ci/run` builds the netlists from the schematics, draws the core (`make
 layout`: layout/*.tcl to build/layout/*.gds), compiles the model (`make
 model`: model/sontank_model.va to build/model/sontank_model.osdi), runs
-`make test` (pytest: de-embedding, the noise, ring, power and level
-measurements, the trim procedure and peak finder on synthetic laws, the
+`make test` (pytest: de-embedding, the noise, ring, power, level, window
+gain and decay measurements, the trim procedure and peak finder on synthetic laws, the
 model's extraction and linearity measurements, the datasheet's plots and
 table) and then `signoff run` whole on signoff/sontank.toml and
 signoff/core.toml. Outside CI: `make linearity` (the model bench and the

@@ -13,14 +13,17 @@ the extracted-core transistors at the same corner). The runs:
 
 | Run | Command | Folder | What |
 |---|---|---|---|
-| R1 | `signoff run signoff/sontank.toml -j 8` | build/signoff/sontank | every bench at the five corners and 30 mismatch samples, the two planted circuit faults; extracted core, and the model bench's model figures |
+| R1 | `signoff run signoff/sontank.toml -j 8` (in a clean clone's `bash .ci/run`) | build/signoff/sontank | every bench at the five corners and 30 mismatch samples, the three planted circuit faults; extracted core, and the model bench's model figures |
 | R2 | `make datasheet-runs` | build/datasheet/schematic/CORNER | benches trim, noise, pads, step, startup and power, one `signoff sim --schematic` a corner; schematic |
 | R3 | `make linearity` | build/linearity | the model bench and the level bench at tt: the compression, IIP3 and code-sweep records (doc/linearity.md); extracted core and model |
 | R4 | `signoff run signoff/core.toml -j 8` | build/signoff/core | the drawn core alone: DRC (Magic, KLayout), LVS (netgen), its resonance after trim, the planted layout fault; extracted |
 
-R1 to R4 were run on 2026-12-24 (ngspice 45, sky130A, OpenVAF) on the
-circuits, layouts, benches and model of this tree; CI reruns R1 and R4 on
-every landing.
+R1, R2 and R4 were run on 2026-12-24 (ngspice 45, sky130A, OpenVAF) on the
+circuits, layouts, benches and model of this tree; R3 (doc/linearity.md) is
+of the second circuit, before the supply filters, and was not rerun; CI
+reruns R1 and R4 on every landing. The off current at the corners other
+than tt comes from `signoff sim signoff/sontank.toml enable --corner C
+--samples 0` on the same tree.
 
 ## What it is
 
@@ -37,11 +40,12 @@ every part is trimmed once by the procedure below.
 
 | Pin | Kind | Level | Notes |
 |---|---|---|---|
-| vdd | supply | 1.71-1.89 V | 4.2 mA at tt (7.5 mW); decoupled on chip (200 pF MOS across vdd-vss, 290 pF MOS behind 3 ohm) |
+| vdd | supply | 1.71-1.89 V | about 4.1 mA at tt (7.4 mW, R1's power bench); on chip: a local RC filter on each RF path into vdd (below) and 67 pF of MOS decoupling behind 6 ohm |
 | vss | ground | 0 V | |
-| rf_in | RF input | DC 0.217 V at tt (set by the input stage; couple the source through a DC block) | 50 ohm match, S11 below -10 dB from 863 to 928 MHz |
-| rf_out | RF output | DC 0.599 V at tt | the buffer's source; drives the mixer's switch pair (two nfet 5/0.15 um gates, each source with 1 pF and 20 kohm to vss) |
+| rf_in | RF input | DC 0.216 V at tt (set by the input stage; couple the source through a DC block) | 50 ohm match, S11 below -10 dB from 863 to 928 MHz |
+| rf_out | RF output | DC 0.571 V at tt | the buffer's source; drives the mixer's switch pair (two nfet 5/0.15 um gates, each source with 1 pF and 20 kohm to vss) |
 | trim0 .. trim5 | digital inputs, static | vdd = 1, vss = 0 | trim5 the MSB; the DAC sinks (40 + code) unit currents; no pull-up or pull-down: hold them |
+| en | digital input, static | vdd = on, vss = off | en low: supply current under 1 uA at tt (off_current); the trim pins may stay set; no pull-up or pull-down: hold it |
 
 Operating points from R1's model bench at tt (transient at the trimmed
 code, checked against the operating point within 5 mV).
@@ -49,7 +53,7 @@ code, checked against the operating point within 5 mV).
 ## Block diagram
 
 ```
-                         vdd (RF decoupling: 200 pF MOS; damped bulk: 3 ohm + 290 pF MOS)
+                         vdd (local RC filters per RF path; damped bulk: 6 ohm + 67 pF MOS)
                           |
  rf_in --> [cg_input] --tank--||-- lx <--> [active_inductor]  M1 M3 M2 J1 J2, C_T,
            booster MB -> CG gate   Cc  |              ^        RTAU || CPT to M2's gate
@@ -61,6 +65,30 @@ code, checked against the operating point within 5 mV).
  [trim_dac] 6-bit binary, 40 base units  <-- trim0..trim5 (trim5 the MSB)
 ```
 
+## Power-down, wake and power-up
+
+en low clamps the bias block's mirrors and cuts the input stage's cascode
+divider through its series switch; the supply current is then junction and
+gate leakage (row off_current, at most 1 uA at tt). en rising with the code
+on the pins brings the gain to within 1 dB of its settled value in a few
+microseconds (row wake_time, at most 5 us, every corner); a supply ramp of
+100 us with the code set and en high brings the amplifier up by itself (row
+power_up: the gain 100 us after the ramp within 1 dB of AC, every corner).
+The procedure below runs with en high and the part settled.
+
+## The supply
+
+The amplifier's RF currents close on chip: each path that carries RF into
+vdd has a resistor from vdd and a MOS capacitor to vss beside its device
+(J1's n-well: 1.9 kohm, about 10 pF; M2's drain: 1 kohm, 10 pF; the buffer's
+drain: about 0.5 kohm, 20 pF; the active inductor's PFET rail: 20 ohm,
+50 pF), and the bulk decoupling (67 pF of MOS behind 6 ohm) damps the bond
+wires' resonance. With 1.4 nH bond wires on vdd and on vss the gain changes
+by at most 0.14 dB against an ideal supply (row supply_gain, met), while
+v(vdd) - v(vss) still swings 0.05-0.12 times v(rf_in) at 915 MHz (row
+supply_swing, 0.05 asked: not met, below). The top cell holds 18,800 um^2 of
+MOS gate for these (61,000 um^2 before the local filters).
+
 ## Operating conditions
 
 | Condition | Range | Where it is run |
@@ -70,14 +98,17 @@ code, checked against the operating point within 5 mV).
 | Process | SKY130 tt, ss, ff; resistors and capacitors high at ss, low at ff | the five locked corners: tt, ss_hot, ss_cold, ff_hot, ff_cold |
 | Source | 50 ohm, AC-coupled (1 nF in the benches) | every bench |
 | Load | the passive mixer's switch pair, LO held (lo_p = vdd, lo_n = 0) | every bench |
-| Input level | at most -80 dBm available while the resonance is measured for trim; P1dB about -71 dBm at tt (extracted) | level bench, R1 and R3 |
+| Input level | at most -80 dBm available while the resonance is measured for trim; P1dB about -70 dBm at tt (extracted) | level bench, R1 |
+| en | high while the part runs and while it is trimmed | every bench but enable |
 | Trim pins | driven to vdd or vss, static during operation | the benches drive them from vdd-level sources through 1 kohm |
 
 ## Figures at every corner
 
 The rows are the specification's (signoff/sontank.limits.toml, where each
-row's limit stands) and the project's own (x_headroom, trim_level_detune,
-input_p1db, in signoff/sontank.toml). The extracted-core group is R1; the
+row's limit stands) and the project's own (in signoff/sontank.toml:
+x_headroom, trim_level_detune, input_p1db, trim_hold, cg_margin,
+off_current, supply_swing, supply_gain, source_stability_rez and _tau,
+wake_time, power_up). The extracted-core group is R1; the
 model group is R1's model bench (the model with parameters from the
 extracted core at that corner); the schematic group is R2. The schematic has
 no wire load on X, so its resonance at a code lies about 21.6 % above the
@@ -95,26 +126,36 @@ Generated by sontank/datasheet_table.py from build/signoff/sontank/spec/values.c
 | Row | Unit | extracted core: build/signoff/sontank |  |  |  |  | schematic: build/datasheet/schematic/tt+build/datasheet/schematic/ss_hot+build/datasheet/schematic/ss_cold+build/datasheet/schematic/ff_hot+build/datasheet/schematic/ff_cold |  |  |  |  | model: build/signoff/sontank |  |  |  |  |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 |  |  | tt | ss_hot | ss_cold | ff_hot | ff_cold | tt | ss_hot | ss_cold | ff_hot | ff_cold | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-| resonance | % | 0.5958 | 0.01169 | 0.2634 | 0.5458 | 0.7612 | 0.5349 | 0.2272 | 0.2223 | 7.672 | not run | not run | not run | not run | not run | not run |
-| resonance_mismatch (each sample) | % | 0.004918 to 0.626 (30) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| untrimmed_spread (sigma/mean of 30 samples) |  | 0.0264 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| trim_range_low | MHz | 622.5 | not run | not run | not run | not run | 797.9 | 621.9 | 643.2 | 985.2 | 1037 | not run | not run | not run | not run | not run |
-| trim_range_high | MHz | 1294 | not run | not run | not run | not run | 1646 | 1271 | 1369 | not run | not run | not run | not run | not run | not run | not run |
-| tuned_gain_tt | dB | 30.26 | not run | not run | not run | not run | 31.05 | 27.29 | 28.07 | 24.2 | not run | not run | not run | not run | not run | not run |
-| tuned_gain | dB | 30.26 | 24.62 | 25.85 | 27.9 | 29 | 31.05 | 27.29 | 28.07 | 24.2 | not run | not run | not run | not run | not run | not run |
-| peak_gain | dB | 30.39 | 24.62 | 25.87 | 27.95 | 29.11 | 31.14 | 27.3 | 28.08 | 29.61 | not run | not run | not run | not run | not run | not run |
-| bandwidth | MHz | 62.16 | 97.2 | 94.11 | 97.78 | 90.63 | 65.48 | 81.41 | 82.67 | 92.04 | not run | not run | not run | not run | not run | not run |
-| s11 | dB | -27.75 | -17.42 | -20.66 | -23.97 | -20.03 | -26.09 | -17.28 | -20.58 | -23.29 | not run | not run | not run | not run | not run | not run |
-| noise_figure | dB | 6.202 | 7.631 | 5.474 | 6.487 | 4.629 | 6.134 | 7.59 | 5.437 | 6.784 | not run | not run | not run | not run | not run | not run |
-| no_oscillation |  | 0.001847 | 0.002046 | 0.003718 | 0.0008828 | 0.002217 | 0.001642 | 0.001746 | 0.003221 | 0.0008316 | not run | not run | not run | not run | not run | not run |
-| startup | uA | 20.07 | 19.39 | 14.41 | 27.49 | 20.54 | 20.07 | 19.39 | 14.41 | 27.49 | 20.54 | not run | not run | not run | not run | not run |
-| power | mW | 7.51 | not run | not run | not run | not run | 7.058 | 6.759 | 5.172 | 9.767 | not run | not run | not run | not run | not run | not run |
-| deembedded_resonance | % | 0.0004275 | 7.03e-07 | 7.142e-07 | 7.902e-07 | 7.899e-07 | 7.868e-07 | 7.372e-07 | 7.453e-07 | 8.589e-07 | not run | not run | not run | not run | not run | not run |
-| trim_level_detune | % | -1.817 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| input_p1db | dBm | -70.71 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| x_headroom | mV | 206.8 | 118.4 | 88.97 | 306 | 284.4 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| model_agreement | % | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | 0.9709 | not run | not run | not run | not run |
-| iip3 | dBm | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | -64.78 | -55.71 | -59.7 | -58.39 | -63.15 |
+| resonance | % | 0.003169 | 0.2913 | 0.4451 | 0.6345 | 0.4227 | 0.7478 | 0.0718 | 0.07574 | 6.164 | not run | not run | not run | not run | not run | not run |
+| resonance_mismatch (each sample) | % | 0.01016 to 0.6353 (30) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| untrimmed_spread (sigma/mean of 30 samples) |  | 0.03632 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| trim_range_low | MHz | 620.4 | not run | not run | not run | not run | 796.8 | 638.3 | 647 | 971.4 | 1002 | not run | not run | not run | not run | not run |
+| trim_range_high | MHz | 1282 | not run | not run | not run | not run | 1634 | 1281 | 1366 | not run | not run | not run | not run | not run | not run | not run |
+| tuned_gain_tt | dB | 28.96 | not run | not run | not run | not run | 29.78 | 25.95 | 26.64 | 24.93 | not run | not run | not run | not run | not run | not run |
+| tuned_gain | dB | 28.96 | 22.62 | 24.2 | 26.96 | 27.79 | 29.78 | 25.95 | 26.64 | 24.93 | not run | not run | not run | not run | not run | not run |
+| peak_gain | dB | 28.96 | 22.63 | 24.22 | 27.01 | 27.81 | 29.92 | 25.95 | 26.64 | 28.66 | not run | not run | not run | not run | not run | not run |
+| bandwidth | MHz | 72.31 | 124 | 113.7 | 104.9 | 99.29 | 74.26 | 96.08 | 97.26 | 99.26 | not run | not run | not run | not run | not run | not run |
+| s11 | dB | -22.93 | -17.97 | -20.37 | -24.77 | -22.72 | -21.93 | -17.43 | -20 | -23.79 | not run | not run | not run | not run | not run | not run |
+| noise_figure | dB | 6.212 | 7.568 | 5.474 | 6.598 | 4.746 | 6.157 | 7.523 | 5.45 | 6.799 | not run | not run | not run | not run | not run | not run |
+| no_oscillation |  | 0.001673 | 0.001854 | 0.003298 | 0.0008231 | 0.001222 | 0.001468 | 0.001565 | 0.002818 | 0.0007708 | not run | not run | not run | not run | not run | not run |
+| startup | uA | 20.05 | 20.05 | 14.53 | 27.01 | 19.7 | 20.05 | 20.05 | 14.53 | 27.01 | 19.7 | not run | not run | not run | not run | not run |
+| power | mW | 7.451 | not run | not run | not run | not run | 7.016 | 6.875 | 5.18 | 9.565 | not run | not run | not run | not run | not run | not run |
+| deembedded_resonance | % | 0.03976 | 0.08662 | 0.07987 | 0.04573 | 0.04172 | 0.03363 | 0.05899 | 0.0602 | 0.03825 | not run | not run | not run | not run | not run | not run |
+| trim_level_detune | % | -1.381 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| input_p1db | dBm | -69.9 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| x_headroom | mV | 195.9 | 102.1 | 81.48 | 297 | 282.9 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| trim_hold | % | 5.57 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| trim_hold_mismatch (each sample) | % | 4.707 to 6.615 (30) | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| cg_margin | mV | 187.6 | 64.85 | 148.2 | 219.8 | 319 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| off_current | uA | 0.01574 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| supply_swing |  | 0.1232 | 0.04886 | 0.04942 | 0.1132 | 0.1202 | 0.02685 | 0.03219 | 0.03152 | 0.1177 | not run | not run | not run | not run | not run | not run |
+| supply_gain | dB | 0.1396 | 0.02122 | 0.005192 | 0.04479 | 0.07912 | 0.04439 | 0.03412 | 0.02258 | 0.128 | not run | not run | not run | not run | not run | not run |
+| source_stability_rez | ohm | 19.63 | 18.56 | 18.37 | 20.48 | 19.91 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| source_stability_tau | ns | 6.361 | 3.531 | 3.26 | 3.219 | 12.51 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| wake_time | us | 2.5 | 2.5 | 2.5 | 2 | 2 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| power_up | dB | 0.02011 | 0.01598 | 0.02495 | 0.02055 | 0.01214 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| model_agreement | % | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | 1.039 | not run | not run | not run | not run |
+| iip3 | dBm | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | -62.64 | -52.41 | -57.14 | -57.54 | -61.68 |
 
 <!-- figures:end -->
 
@@ -125,8 +166,8 @@ it as written in benches/trim_search.inc (ngspice control lines); a test set
 of synthetic laws checks it (tests/test_trim_search.py).
 
 1. Drive rf_in from a 50 ohm source of at most -80 dBm available power. At
-   -80 dBm the tank's resonance moves -0.26 % from its small-signal value
-   (R1, level bench, tt, extracted); at -70 dBm it moves -1.8 %, more than the
+   -80 dBm the tank's resonance moves -0.19 % from its small-signal value
+   (R1, level bench, tt, extracted); at -70 dBm it moves -1.4 %, about the
    trim's step.
 2. Measure the resonance at code 16 and at code 48: the frequency of the
    largest |v(rf_out) / v(rf_in)| between 0.4 and 1.8 GHz, on a 10 MHz grid,
@@ -150,10 +191,10 @@ of synthetic laws checks it (tests/test_trim_search.py).
    the top (ss_hot) and 3 at the bottom (ff_cold) for a 3 sigma mismatch
    sample, so such a part lies outside the modelled spread: check supply, temperature and input level, then reject it.
 
-Codes the procedure picked, R1 (extracted): 25 at tt, 48 at ss_hot, 41 at
-ss_cold, 11 at ff_hot, 8 at ff_cold; each is also the best of all 64 codes
+Codes the procedure picked, R1 (extracted): 25 at tt, 46 at ss_hot, 41 at
+ss_cold, 13 at ff_hot, 10 at ff_cold; each is also the best of all 64 codes
 (the trim bench's sweep). Over 30 mismatch samples at tt each trimmed part
-lands within 0.63 % of 915 MHz (R1, row resonance_mismatch).
+lands within 0.64 % of 915 MHz (R1, row resonance_mismatch).
 
 ## Main figures
 
@@ -161,29 +202,39 @@ All from R1, extracted core, at tt / ss_hot / ss_cold / ff_hot / ff_cold
 unless stated; the table above has every row at every corner beside the
 schematic (R2) and the model (R1's model bench).
 
-- Resonance after trim: 0.60 / 0.01 / 0.26 / 0.55 / 0.76 % from 915 MHz
+- Resonance after trim: 0.003 / 0.29 / 0.45 / 0.63 / 0.42 % from 915 MHz
   (limit 1.5 %).
-- Trim range at tt: 622.5 MHz at code 0, 1294 MHz at code 63 (750 and
+- Trim range at tt: 620.4 MHz at code 0, 1282 MHz at code 63 (750 and
   1080 MHz asked).
-- Gain at 915 MHz after trim, rf_in to rf_out into the mixer load: 30.3 /
-  24.6 / 25.9 / 27.9 / 29.0 dB (at least 10 dB).
-- -3 dB bandwidth: 62.2 / 97.2 / 94.1 / 97.8 / 90.6 MHz (30 to 150 MHz); a
-  5 mV input step rings down with a ratio of 0.0018 / 0.0020 / 0.0037 /
-  0.0009 / 0.0022 (worst of codes 0, trimmed and 63; 0.05 asked).
-- Noise figure at 915 MHz, 50 ohm source at 290 K, from .noise: 6.20 / 7.63 /
-  5.47 / 6.49 / 4.63 dB (at most 8 dB). The noise bench prints each
+- Gain at 915 MHz after trim, rf_in to rf_out into the mixer load: 29.0 /
+  22.6 / 24.2 / 27.0 / 27.8 dB (at least 10 dB).
+- -3 dB bandwidth: 72.3 / 124.0 / 113.7 / 104.9 / 99.3 MHz (30 to 150 MHz);
+  a 5 mV input step rings down with a ratio of 0.0017 / 0.0019 / 0.0033 /
+  0.0008 / 0.0012 (worst of codes 0, trimmed and 63; 0.05 asked).
+- Noise figure at 915 MHz, 50 ohm source at 290 K, from .noise: 6.21 / 7.57 /
+  5.47 / 6.60 / 4.75 dB (at most 8 dB). The noise bench prints each
   block's and device's share of the output noise in its log (R1).
 - S11 at rf_in, 863-928 MHz, the GSG pad de-embedded with its open and short
-  dummies: -27.8 / -17.4 / -20.7 / -24.0 / -20.0 dB at worst (at most -10).
-- Supply power at 1.8 V, 27 C, tt, after trim: 7.51 mW (at most 11 mW).
-- Bias start-up with a 200 us supply ramp: 20.1 / 19.4 / 14.4 / 27.5 /
-  20.5 uA of reference current (at least 5 uA).
-- Headroom on X at code 63: 207 / 118 / 89 / 306 / 284 mV (the project's
+  dummies: -22.9 / -18.0 / -20.4 / -24.8 / -22.7 dB at worst (at most -10).
+- Supply power at 1.8 V, 27 C, tt, after trim: 7.45 mW (at most 11 mW).
+- Off current, en low, trim pins at code 63: 0.016 / 0.032 / 0.008 / 0.88 /
+  0.013 uA (the row, 1 uA, is at tt).
+- Wake time from en rising: 2.5 / 2.5 / 2.5 / 2.0 / 2.0 us (at most 5 us);
+  100 us after a 100 us supply ramp the gain is within 0.025 dB of AC.
+- Packaged supply (1.4 nH on vdd and on vss): the gain moves 0.14 / 0.02 /
+  0.005 / 0.04 / 0.08 dB against an ideal supply; v(vdd) - v(vss) swings
+  0.123 / 0.049 / 0.049 / 0.113 / 0.120 times v(rf_in) at 915 MHz.
+- Stability for any source: Re(Z_in) at least 18 ohm from 10 MHz to 10 GHz
+  at every corner and code 0, trimmed and 63; the slowest decay 6.4 / 3.5 /
+  3.3 / 3.2 / 12.5 ns (10 ns asked; ff_cold at code 63 misses).
+- Bias start-up with a 200 us supply ramp: 20.1 / 20.1 / 14.5 / 27.0 /
+  19.7 uA of reference current (at least 5 uA).
+- Headroom on X at code 63: 196 / 102 / 81 / 297 / 283 mV (the project's
   row, at least 50 mV).
-- Input P1dB at 915 MHz, trimmed code, tt: -70.7 dBm on the transistors
-  (level bench, R1), -67.9 dBm on the model (R1's model bench).
-- IIP3 on the model (two tones at 914 and 916 MHz): -64.8 / -55.7 / -59.7 /
-  -58.4 / -63.2 dBm (the stretch row asks -15 dBm).
+- Input P1dB at 915 MHz, trimmed code, tt: -69.9 dBm on the transistors
+  (level bench, R1), -66.8 dBm on the model (R1's model bench).
+- IIP3 on the model (two tones at 914 and 916 MHz): -62.6 / -52.4 / -57.1 /
+  -57.5 / -61.7 dBm (the stretch row asks -15 dBm).
 
 ## Curves
 
@@ -219,9 +270,10 @@ the resonance they predict, and M1, M2 and the CG's transistor alone at their
 bias for gm, gm2, gm3, go and Cgs.
 
 Model against transistors, R1 (the worst of codes 0, 32, 63 and the trimmed
-code, at the same code): 0.97 / 1.50 / 0.98 / 1.47 / 0.86 % at tt / ss_hot /
-ss_cold / ff_hot / ff_cold (row model_agreement, at most 2 % at tt). At tt:
-gm1 13.9 mS and gm2 0.68 mS at code 32, each as (40 + code)^0.80 (worst
+code, at the same code): 1.04 / 1.97 / 1.16 / 1.54 / 0.91 % at tt / ss_hot /
+ss_cold / ff_hot / ff_cold (row model_agreement, at most 2 % at tt). At tt, in the
+second circuit's run (before the supply filters; not rerun for these
+element figures): gm1 13.9 mS and gm2 0.68 mS at code 32, each as (40 + code)^0.80 (worst
 residual of the law 0.8 %); C_X 257-263 fF over the codes (M2's Cgs is 5 fF
 of it), C_lx 892-939 fF, Cc 1.90 pF; the model's own procedure picks code
 25, as the transistors'. The records (R3, doc/linearity.md): the model's f0
@@ -233,24 +285,34 @@ Taylor terms do not carry.
 
 ## Area
 
-The drawn core (R4): active inductor 9701 um^2, trim DAC 4911 um^2,
-14612 um^2 together (the architecture's budget 0.02 mm^2; a 20 nH spiral is
-about 0.09 mm^2). The bias, the input stage, the buffer and the decoupling
-(about 43000 um^2 of MOS gate) are not drawn.
+The drawn core (R4): active inductor 9701 um^2 (its J1 rows now in an n-well
+of their own), trim DAC 4911 um^2, 14612 um^2 together (the architecture's
+budget 0.02 mm^2; a 20 nH spiral is about 0.09 mm^2). The bias, the input
+stage, the buffer and the top cell's filters and decoupling (18,800 um^2 of
+MOS gate: bulk 8,000, the inductor's rail 6,000, the buffer's drain 2,400,
+J1's well and M2's drain 1,200 each) are not drawn yet.
 
 ## Not met
 
 Against the specification and the project's own rows (signoff/pending):
 
-- Input P1dB (the project's row, at least -40 dBm): -70.7 dBm at tt
+- Input P1dB (the project's row, at least -40 dBm): about -70 dBm at tt
   (R1, level bench, extracted core); missed after three attempts.
-- Resonance shift at -70 dBm (the project's row, +-0.5 %): -1.82 % at tt
-  (R1); at -80 dBm -0.26 %, hence the procedure's -80 dBm maximum input.
-- IIP3, stretch (at least -15 dBm, on the model): -55.7 dBm at best
-  (ss_hot), -64.8 dBm at tt (R1's model bench). Printed, gates nothing.
-- DR-5, the packaged supply's effect on gain and S11 (review check, 0.5 dB):
-  4.59 dB at tt, 2.02 dB at ff_cold (R1, pads bench); the gain moves at most
-  0.24 dB and S11 stays -17.4 dB or better with either supply.
+- Resonance shift at -70 dBm (the project's row, +-0.5 %): -1.3 % at tt
+  (R1); at -80 dBm -0.19 %, hence the procedure's -80 dBm maximum input.
+- One code over temperature and supply (trim_hold, 1.5 %): about 5-6 % at
+  tt (R1, hold bench); missed after three attempts; trim the part where it
+  runs, or use the on-chip search when it comes.
+- Supply swing with bond wires on vdd and vss (supply_swing, 0.05): 0.049
+  at ss_hot up to 0.12 at tt (R1, pads bench); missed after three attempts.
+  The gain moves at most 0.14 dB against an ideal supply (supply_gain, met).
+- Decay with any source (source_stability_tau, 10 ns): 12.5 ns at ff_cold,
+  code 63, rf_in open; Re(Z_in) stays positive from 10 MHz to 10 GHz at
+  every corner and code (R1, stability bench).
+- The CG device's Vds - Vdsat (cg_margin, the architecture's 100 mV): 65 mV
+  at ss_hot (R1, cg bench).
+- IIP3, stretch (at least -15 dBm, on the model): -50 to -63 dBm over the
+  corners (R1's model bench). Printed, gates nothing.
 - DR-2, the inductor's own Q_p and Q_s (review check): not met; the whole Q
   is printed by the ai bench (doc/review.md).
 

@@ -459,8 +459,8 @@ five runs into one column group.
 - Wake-up window gain read 31 % apart between its halves at 0.27 us: rf_in's DC moves about 2 V/us while the bias wakes and leaks into the 915 MHz bin of a 10 uV tone. Fix: each node's straight-line trend removed before the one-bin DFT (benches/window_gain.inc).
 - The two-segment R_S raised the spread before trim: untrimmed_spread 3.67 % at tt over 30 samples (clean-clone .ci/run of a02e9e2, extracted core), 2.64 % with the one-piece R_S. Cause: two short res_high_po segments (L 0.67 um) mismatch more than one 5.8 um resistor. Not yet mended: the error budget's mismatch line and its spare codes need rechecking with it.
 - Supply, attempt 1 (the RF supply current kept on chip; pads bench with 1.4 nH on vdd and on vss, RF port and mixer load on the on-chip vss): J1's n-well on its own pin vwj1 fed through 1.9 kohm with 10 pF MOS to vss (no DC flows), M2's drain on vdm2 through 1 kohm with 10 pF, the buffer follower's drain on vdf through about 0.5 kohm with 20 pF, the active inductor's PFET rail (MP0, J1, MPU2, MPU3, CF1) on vdd_ai through 20 ohm with 40 pF, the top's decoupling cut from 61,000 to 8,000 um^2 of gate (MRF removed, bulk 4 x 200/10 um behind 6 ohm). supply_swing 0.037 at tt on the schematic, 0.153 with the core extracted. Cause (side deck of branch currents, ideal supply, extracted, tt): 30 mA/V still came through the AI rail's 20 ohm, from about 140 mA/V that X drives into it (the drawn X has 30.5 fF of wiring to vdd, J1's output conductance and its Cgd into CF1); the well and M2's drain now carry 1.7 and 2.8 mA/V, the buffer 1.8, R_D and the booster's load 18 and 23 mA/V in nearly opposite phase.
-- Supply, attempt 2 (kept): the AI rail at 40 ohm with 50 pF (6,000 um^2, the budget of J1's rail filter). supply_swing 0.070 / 0.071 / 0.059 at tt / ss_hot / ff_hot (extracted core), supply_gain 0.06 / 0.11 / 0.005 dB (met); the wires' resonance at 0.34-0.43 GHz, its Q 0.1-0.7. x_headroom at ss_cold, code 63: 76 mV on the schematic (limit 50). The AI rail still leaks about 12 mA/V at tt; at ss_hot, where the gain is 8 dB lower, R_D's current no longer balances the booster's (20 mA/V) and the booster dominates.
-- Supply, attempt 3 (side decks on the extracted core, tt code 26 and ss_hot code 49; not kept): R_D and the booster's load on one node fed through 30 ohm with 20 pF gave 0.077 / 0.039 at tt / ss_hot (their currents had been cancelling the AI rail's at tt); CF1's bottom plate on vss instead of the AI rail took the rail's current from 12.3 to 9.3 mA/V and gave 0.028 / 0.073 alone, 0.060 / 0.038 with the CG feed filter. Missed after attempt 3: what is left is X's swing into the AI rail (wiring and J1's own output conductance), which a resistor limited by X's headroom can't stop; the next levers are X's wiring shielded to vss inside the drawn inductor, CF1 to vss, and the CG's two feeds filtered together.
+- Supply, attempt 2 (not kept): the AI rail at 40 ohm with 50 pF (6,000 um^2, the budget of J1's rail filter). supply_swing 0.070 / 0.071 / 0.058 / 0.059 / 0.058 at tt / ss_hot / ss_cold / ff_hot / ff_cold (signoff run, extracted core), supply_gain 0.06 / 0.11 / 0.08 / 0.005 / 0.02 dB (met); the wires' resonance at 0.34-0.43 GHz, its Q 0.1-0.7. x_headroom at ss_cold, code 63: 76 mV on the schematic (limit 50). It cost X's room at ss_hot: bandwidth 147 MHz (locked limit 150, budget 130) and gain 21.2 dB (below); the rail went back to 20 ohm with the 50 pF kept: supply_swing 0.123 at tt and 0.049 at ss_hot (pads bench, extracted core). The AI rail still leaks about 12 mA/V at tt; at ss_hot, where the gain is 8 dB lower, R_D's current no longer balances the booster's (20 mA/V) and the booster dominates.
+- Supply, attempt 3 (side decks on the extracted core, tt code 26 and ss_hot code 49; not kept): R_D and the booster's load on one node fed through 30 ohm with 20 pF gave 0.077 / 0.039 at tt / ss_hot (their currents had been cancelling the AI rail's at tt); CF1's bottom plate on vss instead of the AI rail took the rail's current from 12.3 to 9.3 mA/V and gave 0.028 / 0.073 alone, 0.060 / 0.038 with the CG feed filter. Missed after attempt 3 (signoff/pending): what is left is X's swing into the AI rail (wiring and J1's own output conductance), which a resistor limited by X's headroom can't stop; the next levers are X's wiring shielded to vss inside the drawn inductor, CF1 to vss, and the CG's two feeds filtered together.
 - Stability for any source (bench stability, extracted core): Re(Z_in) stays positive from 10 MHz to 10 GHz at every corner and code (least about 18-20 ohm, at 10 GHz), but at ff_cold, code 63, the tank rings at about 1.56 GHz with a 12.6 ns decay time constant with rf_in open (11.3 ns shorted; limit 10 ns): the lag RTAU with CPT, which returns part of the loss at the trimmed codes (R3-2, R3-13), leaves too little damping at the top code of the fast cold corner. Not fixed in this step: a smaller lag or a code-dependent one is the lever (R3-13 found RTAU 0.74 kohm ringing there, hence 0.18 kohm).
 - Wake bench, settled start never set: `let wg_out = abs(wg_gdb) > $wg_tol` in window_gain.inc wrote a file named 1 (in a let line, > is a redirection), so every run read "past the run". Fix: the operator gt.
 - Wake and power-up benches, tone as a PWL of its own points (R5-5's first plan): the settled power-up window read 0.20 dB under the AC gain at tt (0.11 dB with 32 points a period). Cause: ngspice takes a backward-Euler step after every breakpoint, which damps the high-Q tank. Fix: the tone is a B-source on a four-point PWL envelope a burst, and a bench-only pacer (a 5.49 GHz sine on the same envelope into 100 ohm and 1 pF, joined to nothing else) holds the step near 45 a period inside the bursts; outside them the step is at most 5 ns (wake) and 50 ns (power-up). Within 0.03 dB of AC.

@@ -2,7 +2,7 @@
 
 One line for each finding of the first design review (DR-1 to DR-12), each
 case of the second (R2-1 to R2-3, doc/design_review.rst) and each finding of
-the third (R3) that has been worked: what shows it, its result now, and the
+the third (R3) and of the fourth and fifth reviews (R4, R5) that has been worked: what shows it, its result now, and the
 run. DR and R2 results are from the first circuit's schematic (xschem
 netlists with estimated wire loads, ngspice 45, sky130A) unless a row says
 otherwise; R3 results are from the second circuit with the active inductor
@@ -16,9 +16,9 @@ and trim DAC extracted from their layouts (2026-12-24); "signoff run" is
 | DR-2 AI loss | ai bench: Q_p, Q_s and L at lx, codes 0, trimmed, 63 | open: Q_p 6.6 at the trimmed code at tt (4.0 at code 0, 9.6 at code 63; DR-2 asks 15), the series loss negative at most codes (excess phase at node a), whole Q 29 at the trimmed code, 6.7 at code 63 at ss_cold and ss_hot; printed, no row | ai, all corners |
 | DR-3 Plateau behind Cc | trim bench: lf_gain_db (10 MHz-400 MHz); tests/test_trim_search.py: peak on the window edge fails | met at tt: plateau -9.5 dB against an 18.8 dB peak; both edge cases fail as they must | trim, tt; make test |
 | DR-4 Bias pad in the supply | pads bench: vdd through the bond wire and pad only, trim pins through the bias pads; its supply-current transient is no longer run (doc/design_notes.md) | met by construction (no series resistance in vdd); the last supply-current runs, second circuit at tt, ff_hot and ff_cold, gave packaged and ideal equal within 4e-8 %; S11 -17.4 dB or better at every corner | pads, all corners |
-| DR-5 Bond-wire resonance | pads bench: supply_delta_db (gain at 915 MHz and worst in-band S11, packaged against the ideal supply); the on-chip supply impedance's peak (information line); decoupling 18 x 200/10 um nfet caps behind about 3 ohm and, since R3-4, 200 pF of RF decoupling | open on the final circuit (signoff run of 2026-12-24, extracted core): supply_delta_db 4.59 / 0.16 / 0.53 / 0.30 / 2.02 dB at tt / ss_hot / ss_cold / ff_hot / ff_cold against the 0.5 dB asked; the gain at 915 MHz moves 0.03-0.24 dB, the worst in-band S11 moves most (tt: -27.75 dB packaged, -23.16 dB ideal, S11's null at 904 MHz moves by 18.8 dB), and S11 stays -17.4 dB or better with either supply; the wire's resonance with all the decoupling at 216-248 MHz, peak 4.74-4.93 ohm, 0.84-0.89 ohm at 915 MHz (signoff/pending, supply_coupling) | pads, all corners |
+| DR-5 Bond-wire resonance | pads bench: since the product circuit, rows supply_swing and supply_gain (R4-4) with wires on vdd and vss replace supply_delta_db; the on-chip supply impedance's peak and its Q (information line); bulk 4 x 200/10 um behind about 6 ohm, local filters per RF path | gain against an ideal supply met at every corner (at most 0.14 dB); the wires' resonance at 0.34-0.43 GHz with Q at most 0.7 (pads bench's line, tt and ss_hot); supply_swing missed (R4-4) | pads, every corner, extracted core |
 | DR-6 Headroom on X | ai bench: vdd - V(X) - Vdsat(J1) at codes 0 and 63, from a transient | met: 292 mV at the trimmed code at tt, 89.6 mV at code 63 at ss_cold (worst; budget 50); row x_headroom at every corner | ai, tt, ss_cold |
-| DR-7 Trim range | trim bench: f_lo_mhz, f_hi_mhz at every corner | met at tt (599 / 1292 MHz); at ss_hot code 63 gives 974 MHz and at ss_cold 1063 MHz (the range row is at tt alone); 915 MHz is reached at every corner with 9 codes to spare at worst (ss_hot, code 54) | trim, all corners |
+| DR-7 Trim range | trim bench: f_lo_mhz, f_hi_mhz and the code at every corner | met at tt (620 / 1282 MHz; clean-clone .ci/run of the product circuit's first part, extracted core); at ss_hot code 63 gives 1027 MHz and at ss_cold 1092 MHz (the range row is at tt alone); 915 MHz is reached at every corner, codes 10 (ff_cold) to 46 (ss_hot): 10 codes to spare below and 17 above at the nominal corners; 4 and 3 at 3 sigma in the error budget's run of the second circuit | trim, all corners, extracted core |
 | DR-8 One-shot search | tests/test_trim_search.py: laws with p = 1 and 0.35, a prediction off by 3-4 codes, end-of-range misses; trim bench: code against best_code | met: the procedure picks the law's nearest code in every case; code = best_code at every corner | make test; trim, all corners |
 | DR-9 R_D both DC load and tank resistor | gain and noise benches at tt and ff_hot | gain met (18.8 dB tt, 19.1 dB ff_hot); noise open (R_D's share F-1 0.24 at tt) | trim, noise |
 | DR-10 Mirror noise | noise bench's shares: DAC and bias mirrors | met: under 0.01 of F-1 with the gate filters (100 kohm, 2 pF) | noise, tt |
@@ -36,12 +36,27 @@ and trim DAC extracted from their layouts (2026-12-24); "signoff run" is
 | R3-11 Trim through gm1 alone | trim bench: f_lo, f_hi and the code at every corner | met: J2 stays on the code; f_lo / f_hi 623 / 1294 MHz at tt, codes 8 to 48 over the corners, 8 and 15 codes to spare at the ends (doc/error_budget.md) | trim, all corners, extracted |
 | R3-12 The CG's output conductance and headroom | a side deck (operating point at each corner's trimmed code, not committed): the CG's gds and Vds - Vdsat | met with a cascode MCC: output resistance about 0.16 Mohm (gds 0.14-0.28 mS under the cascode's gain of about 3); Vds - Vdsat 0.19 / 0.10 / 0.19 / 0.20 / 0.29 V (ss_hot 3 mV under the architecture's 0.1 V budget) | side deck, all corners |
 | R3-13 No fixed damping at ff_cold | step bench at codes 0, trimmed, 63; bw_mhz at every corner | met: ring ratio at ff_cold 0.0022 (worst of the three codes), bandwidth 90.6 MHz; with RTAU 0.74 kohm code 63 at ff_cold rang (1.03), hence RTAU 0.18 kohm with CPT 14 x 14 um | step, trim, extracted |
-| R3-4 RF supply decoupling | pads bench: supply_delta_db, the on-chip vdd swing against v(rf_in) at 915 MHz and the supply impedance (peak, and at 915 MHz), packaged against ideal supply; MRF 25 x nfet_01v8 500/2 um (about 200 pF) straight across vdd-vss, bulk 9 -> 18 x 200/10 um behind RDMP | met then, open now (DR-5): supply_delta_db 0.183 at tt (was 0.472), 0.077 at ss_hot (0.354), 0.090 at ss_cold, 0.147 at ff_hot (0.357), 0.167 at ff_cold; gain packaged / ideal 18.68 / 18.82 dB at tt, 13.23 / 13.31 at ss_hot, 18.97 / 19.12 at ff_hot; worst S11 -14.83 / -14.65, -12.88 / -12.84, -19.26 / -19.28 dB; vdd swing 0.134 x v(rf_in) at tt (0.523); supply 0.86 ohm at 915 MHz (3.36), peak 4.87 ohm at 231 MHz (4.71 at 411 MHz with the bulk alone; 10.0 ohm, Q about 4, with MRF and 9 bulk units: a side deck under build/, not kept); added 43000 um2 of gate (MRF 25000, bulk 18000) | pads, all corners (figures of the attempt-2 circuit; the final circuit's are in DR-5) |
+| R3-4 RF supply decoupling | pads bench: supply_delta_db, the on-chip vdd swing against v(rf_in) at 915 MHz and the supply impedance (peak, and at 915 MHz), packaged against ideal supply; MRF 25 x nfet_01v8 500/2 um (about 200 pF) straight across vdd-vss, bulk 9 -> 18 x 200/10 um behind RDMP | met then, open now (DR-5): supply_delta_db 0.183 at tt (was 0.472), 0.077 at ss_hot (0.354), 0.090 at ss_cold, 0.147 at ff_hot (0.357), 0.167 at ff_cold; gain packaged / ideal 18.68 / 18.82 dB at tt, 13.23 / 13.31 at ss_hot, 18.97 / 19.12 at ff_hot; worst S11 -14.83 / -14.65, -12.88 / -12.84, -19.26 / -19.28 dB; vdd swing 0.134 x v(rf_in) at tt (0.523); supply 0.86 ohm at 915 MHz (3.36), peak 4.87 ohm at 231 MHz (4.71 at 411 MHz with the bulk alone; 10.0 ohm, Q about 4, with MRF and 9 bulk units: a side deck under build/, not kept); added 43000 um2 of gate (MRF 25000, bulk 18000) | pads, all corners (figures of the attempt-2 circuit); superseded by R4-4 and R4-10 (MRF removed, the bulk cut to 8,000 um^2 of gate) |
 | R3-5 AI test structure probed through Cc | pads bench: the structure's port at lx, its tank pin at vdd (AC ground); ai_srf, ai_qmax, ai_lmax as probed (pad), de-embedded (deemb) and intrinsic (intr); f0_deemb_err_pct | met: at tt SRF 737 / 892 / 892 MHz (pad / deemb / intr), Qmax 5.7 / 9.9 / 9.9, Lmax 246 / 327 / 327 nH (L 29 nH at 400 MHz), f0_deemb_err_pct 1.5e-6; at ss_hot SRF 725 / 869 / 869 MHz, Qmax 2.3 / 3.3 / 3.3, Lmax 72 / 88 / 88 nH; the as-probed SRF exists at every corner (724-744 MHz). Through Cc it was SRF 911 / 1007 / 1007 MHz, Qmax 0.007 / 1.67 / 1.67 at tt, and no as-probed SRF at ss_hot (de-embedded Qmax 0.095, Lmax 10 nH) | pads, all corners; make test |
 | R3-6 Two documentation folders | `git grep -nw --untracked 'doc[s]'`: no reference to the second folder left; the folder removed, its two files (review.md, design_notes.md) in doc/ | met: no hit | git grep |
 | R3-7 The S11 row's words | `signoff lock` after the copy from the lock; signoff/pending | met: LOCK PASS (0 of 2 locked files missing or changed), the row says "after de-embedding the GSG pad with its open and short dummies", limit -10 dB unchanged; s11_row_words off the pending list | signoff lock |
-| R4-1 One code over temperature and supply | hold bench (benches/hold.sp): the procedure at tt, 27 C, 1.8 V, that code held at -40 / 85 C with 1.71 / 1.89 V; rows trim_hold, trim_hold_mismatch (30 samples) | open after attempt 3: 5.02 % at tt (-1.81 / +4.57 / -5.02 / -0.35 %), 4.83-6.16 % over the 30 samples; attempts in doc/design_notes.md; in signoff/pending | hold, tt, extracted core; clean-clone .ci/run of a02e9e2 |
-| R4-6 Power-up and power-down | pin en; enable bench (benches/enable.sp), row off_current; wake bench (benches/wake.sp) written, not in the sign-off | off_current met: 0.0157 uA at tt (limit 1 uA); wake_time and power_up not built (signoff/pending) | enable, tt, extracted core |
+| R4-1 One code over temperature and supply | hold bench (benches/hold.sp): the procedure at tt, 27 C, 1.8 V, that code held at -40 / 85 C with 1.71 / 1.89 V; rows trim_hold, trim_hold_mismatch (30 samples) | open after attempt 3: 5.57 % at tt with the supply filters (-2.30 / +4.01 / -5.57 / -0.92 % at cold 1.71 / cold 1.89 / hot 1.71 / hot 1.89 V), 4.71-6.62 % over the 30 samples (attempt 3 alone: 5.02 %); attempts in doc/design_notes.md; in signoff/pending | hold, tt, extracted core; clean-clone .ci/run of the product circuit's first part |
 | R4-7 Magic counts each MIM twice | make mim-count (sontank/mimcount.py, tests/test_mimcount.py): each MIM of the core extracted alone by Magic, its count taken off the extracted core, trim bench rerun | tool: lone 30 x 30 um MIM counted 78.99 fF again (12 x 12: 13.41, 14 x 14: 18.01, 31 x 31: 84.23 fF); f0 at code 25, tt 920.452 -> 920.673 MHz (+0.024 %), the review's +1.03 % not reproduced; pending row mim_double_count | make mim-count on the second circuit's core (4ca9be1) |
-| R4-12 Divider current in power-down | the cascode divider on a pfet series switch (XMSWC, gate en-bar); enable bench | met: 0.0157 uA in all with en low at tt | enable, tt |
-| R4-14 R3-12's figure from a committed bench | cg bench (benches/cg.sp): the CG's Vds - Vdsat and the cascoded output resistance at the trimmed code | printed: 190.9 mV, 102 kohm at tt (`signoff sim signoff/sontank.toml cg --corner tt`); signoff's whole run skips it (no row uses it); the other R4-14 repairs not built (pending) | cg, tt, extracted core |
+| R4-2 The whole IP as large as the spiral | the top cell's MOS gate area, counted from xschem/sontank.sch | in part: 18,800 um^2 of MOS gate in the top (bulk 8,000, the inductor's rail 6,000, the buffer's drain 2,400, J1's well and M2's drain 1,200 each) against 61,000 before; the whole IP's drawn area waits for the next step (whole_ip_drawn in signoff/pending) | schematic count |
+| R4-4 RF on the supply rail | pads bench: 1.4 nH bond wires on vdd and on vss with the supply pad, the RF port and the mixer load on the on-chip vss; rows supply_swing (v(vdd) - v(vss) over v(rf_in) - v(vss) at 915 MHz, at most 0.05) and supply_gain (gain change against an ideal supply, at most 0.5 dB) at every corner; supply_delta_db retired | supply_gain met (0.005-0.14 dB); supply_swing missed after attempt 3: 0.123 / 0.049 / 0.049 / 0.113 / 0.120 at tt / ss_hot / ss_cold / ff_hot / ff_cold with the rail kept at 20 ohm (0.058-0.071 at 40 ohm); attempts in doc/design_notes.md; signoff/pending | pads, every corner, extracted core |
+| R4-5 The open input barely damped | stability bench (benches/stability.sp, benches/decay_measure.inc with tests/test_decay_measure.py): least Re(Z_in) at rf_in, 10 MHz-10 GHz, source and DC block removed; decay time constant after a kick into lx and rf_in, rf_in open and shorted; codes 0, trimmed, 63; rows source_stability_rez and source_stability_tau at every corner | Re(Z_in) met: 18-20 ohm at worst (at 10 GHz), no negative band; tau missed at ff_cold: 12.5 ns at code 63, rf_in open, about 1.56 GHz (3.3-5.8 ns at the other corners; limit 10 ns); signoff/pending | stability, every corner, extracted core |
+| R4-6 Power-up and power-down | pin en; enable bench, row off_current; wake bench (en rising with the code set, gain in windows 1-5 us after the edge, window_gain.inc with tests/test_window_gain.py), row wake_time; powerup bench (a 100 us ramp from 0 V with the code set and en high, gain 100 us later against AC), row power_up | met: off_current 0.0157 uA at tt; wake_time 2.0-2.5 us at every corner (limit 5); power_up within 0.025 dB of AC (limit 1 dB) at every corner (clean-clone .ci/run) | enable, wake, powerup, extracted core |
+| R4-8 The kit's two ngspice libraries | doc/error_budget.md, a model line | written: about -2.5 % (the review's side deck, 897.2 against 920.5 MHz at code 25, tt); not rerun here, since this netlist has no lvt bin in libs.tech/ngspice for the booster's size | reading |
+| R4-10 Node X the largest RF path to vdd | pads bench's supply figures; a side deck of the RF current in each supply branch (ideal supply, extracted core, tt) | held: J1's n-well on its own pin vwj1 (1.9 kohm, 10 pF: 293 -> 1.7 mA/V), M2's drain on vdm2 (1 kohm, 10 pF: 221 -> 2.7), the buffer's drain (about 0.5 kohm, 20 pF: 98 -> 1.8); the inductor's rail still passes about 12-30 mA/V (X's wiring to vdd, J1's output conductance); the wires' resonance at 0.34-0.43 GHz, Q at most 0.7 (the pads bench's impedance line) | pads; side decks (doc/design_notes.md) |
+| R4-12 Divider current in power-down | the cascode divider on a pfet series switch (XMSWC, gate en-bar); enable bench; planted fault tests/faults/cascode_switch_gate_on_en.patch (the switch's gate on en) | met: 0.0157 uA with en low at tt; the fault reads 17.4 uA at tt and fails off_current | enable, tt; the fault in signoff run |
+| R4-13 The trim_hold levers fall short | hold bench | open: see R4-1; the supply moves f0 through three equal paths (R5-1) and the rail filter does not change that at DC | hold, tt |
+| R4-14 Stale figures, a stretch row that can't fail | cg bench, now with row cg_margin (the architecture's 100 mV) at every corner; the pads bench's short dummy given its via stack (0.2 ohm, 5 pH) that the lumped pad model lacks; DR-7's line, noise.sp's hand check and the datasheet's codes to spare rewritten from current runs | cg_margin 188 mV at tt, 64.9 mV at ss_hot (missed; the same on the tree before this step; signoff/pending); deembedded_resonance now 0.04-0.09 % (was 1.5e-6 %), so it can fail; the datasheet's spare codes now 4 and 3 at 3 sigma | cg, pads, every corner, extracted core |
+| R5-1 The supply moves f0 through three paths | hold bench; the rail filters change nothing at DC | open: trim_hold 5.57 % at tt (5.81 % with the rail at 40 ohm); a regulated rail for J1 needs room on X that this design does not have (x_headroom 76 mV at ss_cold on the schematic with 40 ohm); the on-chip trim search is the backstop | hold, tt, extracted core |
+| R5-2 Temperature follows R_S | doc/error_budget.md, the R_S heads line | written as a risk: the two-segment R_S's lower coefficient rests on the kit giving its heads none, and it raised the spread before trim from 2.64 to 3.67 %; R_S unchanged in this step | reading; signoff run (untrimmed_spread) |
+| R5-3 The RF supply current is J1's n-well | J1's n-well on vwj1 through 1.9 kohm with 10 pF to vss, M2's drain on vdm2 through 1 kohm with 10 pF, the buffer's drain filtered, the mirror (MP0, J1, MPU2, MPU3) on one rail vdd_ai | done; found: the well's own swing (about 1 % of X's) reaches X through J1's body effect and costs about 1.5 dB and 17 MHz of bandwidth at ss_hot (doc/design_notes.md) | side decks, trim at ss_hot |
+| R5-4 The ground side | pads bench: 1.4 nH on vss too, the RF port and the mixer load on the on-chip vss; supply_swing judged across the chip | done (R4-4) | pads, every corner |
+| R5-5 The wake bench resolved the tone over the whole run | wake and powerup benches: the tone on a PWL envelope only in its windows, a bench pacer inside them, coarse steps elsewhere | done: about 3.5 min a corner (wake) and 2 min (powerup) against 7.7 min before; a tone written as a PWL of its own points read 0.20 dB low (backward-Euler steps after breakpoints) | wake, powerup |
+| R5-6 Off current at the hot fast corner | enable bench at every corner by `signoff sim` (off_current's row, and so the sign-off's run, stays at tt) | 0.016 / 0.032 / 0.008 / 0.88 / 0.013 uA at tt / ss_hot / ss_cold / ff_hot / ff_cold, in the datasheet; the decoupling cut left ff_hot where it was (0.88 uA): its leakage is not the decoupling's | enable, every corner, extracted core |
+| R5-7 Magic's MIM count small | make mim-count | agrees: +0.024 % (R4-7); the error budget's extraction line split | make mim-count |
+| R5-8 Level detune and compression are M2's weak inversion | level bench | unchanged in this step (the gain steps' P1dB lever, next step): -1.38 % and P1dB -69.9 dBm at tt | level, tt, extracted core |
+
