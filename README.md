@@ -50,7 +50,7 @@ input stage draw RF current, so each path that carries RF into vdd has a
 local filter in the top cell, a resistor from vdd with a MOS capacitor to
 vss beside it: J1's n-well (pin vwj1 of the active inductor, 1.9 kohm, no DC),
 M2's drain (vdm2, 1 kohm), the buffer follower's drain (vdf, about 0.5 kohm)
-and the active inductor's PFET rail (vdd_ai, about 40 ohm, taken from X's
+and the active inductor's PFET rail (vdd_ai, about 20 ohm, taken from X's
 headroom). The bulk decoupling (8,000 um^2 of MOS gate behind about 6 ohm)
 damps the bond wires' resonance. MOS gate in the top cell: 18,800 um^2 in
 all (bulk 8,000, the inductor's rail 6,000, the buffer 2,400, J1's well and
