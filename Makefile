@@ -4,7 +4,7 @@ BLOCKS := bias cg_input active_inductor trim_dac buffer mixer_load sontank
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem --tcl 'set undo_type memory'
 
-.PHONY: all netlists model trim test clean layout layout-plots plots datasheet-runs datasheet-table linearity mim-count
+.PHONY: all netlists model trim test clean layout layout-plots plots datasheet-runs datasheet-table linearity mim-count sweep-mismatch
 all: netlists model trim
 
 netlists: $(NETLISTS)
@@ -58,7 +58,7 @@ SIGNOFF_RUN ?= build/signoff/sontank
 SCHEMATIC_RUN ?= build/datasheet/schematic
 COMPRESSION_CSV ?=
 DATASHEET ?= doc/datasheet.md
-DATASHEET_BENCHES := trim noise pads step startup power
+DATASHEET_BENCHES := trim sweep noise pads step startup power
 CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 
 plots:
@@ -98,15 +98,24 @@ linearity: netlists layout model
 	python3 sontank/plots.py $(LINEARITY_RUN) --out doc/plots --only compression --compression $(LINEARITY_RUN)/compression_all.csv
 
 # Magic's second count of each MIM (signoff/pending, mim_double_count): the
-# trim bench at tt on the extracted core, then the same deck with each MIM's
+# sweep bench at tt on the extracted core, then the same deck with each MIM's
 # count (Magic's extraction of that MIM drawn alone) taken off the parasitic
 # between its plates; prints both resonances at the trimmed code
 # (sontank/mimcount.py). Its result is recorded in doc/error_budget.md.
 MIMCOUNT_RUN ?= build/mimcount
 
 mim-count: netlists layout
-	signoff sim signoff/sontank.toml trim --corner tt --samples 0 --out $(MIMCOUNT_RUN)
-	python3 -m sontank.mimcount $(MIMCOUNT_RUN)/spec/trim/tt
+	signoff sim signoff/sontank.toml sweep --corner tt --samples 0 --out $(MIMCOUNT_RUN)
+	python3 -m sontank.mimcount $(MIMCOUNT_RUN)/spec/sweep/tt
+
+# The f0(code) curve of every code in the 30 mismatch samples at tt (the
+# sweep bench, 64 resonances a run; CI runs it on the nominal part only): the
+# error budget's code steps (doc/error_budget.md) are read from the
+# trim_sweep lines of each sample's run.log in $(SWEEP_RUN)/spec/sweep/.
+SWEEP_RUN ?= build/sweep-mismatch
+
+sweep-mismatch: netlists layout
+	signoff sim signoff/sontank.toml sweep --corner tt --samples 30 -j 8 --out $(SWEEP_RUN)
 
 # The project's own tests: de-embedding, the measurements, the trim procedure
 # and peak finder on synthetic laws (tests/cases).

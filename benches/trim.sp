@@ -1,11 +1,15 @@
-Sontank trim: the datasheet's trim procedure, the trimmed response, and all 64 codes
+Sontank trim: the datasheet's trim procedure, the trimmed response, and the trim range
 * Gain is v(rf_out)/v(rf_in): from the matched core input to the buffer output,
 * into the mixer load. The procedure (trim_search.inc) picks the code; one AC
 * sweep at that code gives the peak gain, the gain at 915 MHz and the -3 dB
 * band; a 10 MHz - 3 GHz sweep shows the low-frequency plateau behind Cc
-* (DR-3); then every code 0..63 gives the f0(code) curve and the best code.
+* (DR-3); then codes 0, 32 and 63 give the trim range's ends and the
+* untrimmed mid code (f_lo_mhz, f_mid_mhz, f_hi_mhz). The f0(code) curve of
+* all 64 codes and the best code are the sweep bench's (benches/sweep.sp),
+* which runs on the nominal part only: every mismatch sample of this bench
+* needs just these three codes.
 * Written for the datasheet's plots: gain_trimmed.txt, the trimmed sweep's
-* gain in dB (0.4-1.8 GHz); the f0(code) curve is the trim_sweep lines.
+* gain in dB (0.4-1.8 GHz).
 .include build/xschem/sontank.spice
 .include benches/amp_fixture.inc
 Vrf src 0 dc 0 ac 1
@@ -43,39 +47,25 @@ if $trim_ok = 1
   meas ac lf_gain_db max gl from=10e6 to=400e6
   print lf_gain_db
 end
-* all 64 codes
-set sw_c = 0
-set sw_best = -1
-set sw_beste = 1e30
-while $sw_c < 64
-  set rs_c = $sw_c
+* the trim range's ends and the untrimmed mid code
+foreach tr_c 0 32 63
+  set rs_c = $tr_c
 .include benches/resonance.inc
   if $rs_ok = 1
-    echo "trim_sweep: code $sw_c f0 $rs_f Hz peak $rs_gpk"
-    let sw_e = abs($rs_f - 915e6)
-    if sw_e < $sw_beste
-      set sw_beste = "$&sw_e"
-      set sw_best = $sw_c
-    end
-    if $sw_c = 0
+    echo "trim_code: code $tr_c f0 $rs_f Hz peak $rs_gpk"
+    if $tr_c = 0
       let f_lo_mhz = $rs_f / 1e6
       print f_lo_mhz
     end
-    if $sw_c = 32
+    if $tr_c = 32
       let f_mid_mhz = $rs_f / 1e6
       print f_mid_mhz
     end
-    if $sw_c = 63
+    if $tr_c = 63
       let f_hi_mhz = $rs_f / 1e6
       print f_hi_mhz
     end
   end
-  let sw_n = $sw_c + 1
-  set sw_c = "$&sw_n"
-end
-if $sw_best >= 0
-  let best_code = $sw_best
-  print best_code
 end
 .endc
 .end

@@ -30,7 +30,7 @@ set C(CVC) {31 31}
 set C(CF2) {31 31}
 set C(CT)  {12 12}
 set C(CC)  {30 30}
-set C(CPT) {14 14}
+set C(CPT) {19 19}
 # res_high_po W L (um)
 set R(RF1)  {0.35 98}
 set R(RF2)  {0.35 98}

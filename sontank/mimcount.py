@@ -13,9 +13,9 @@ extraction is used as it is):
    of that size (a lone 30 x 30 um MIM: 78.99 fF beside 1819.8 fF).
 2. remove_count(): in an extracted netlist (a signoff run's cells.spice),
    each MIM's count is taken off the parasitic capacitor between its plates.
-3. main(): a trim run at one corner (signoff's run.sp and cells.spice in the
+3. main(): a sweep run at one corner (signoff's run.sp and cells.spice in the
    run folder) is run again with the counts removed; the f0 of every code
-   (the trim bench's trim_sweep lines) before and after are compared at the
+   (the sweep bench's trim_sweep lines) before and after are compared at the
    code the procedure picked.
 
 Prints "name = number" lines; exits non-zero with a message on any missing
@@ -180,7 +180,7 @@ def remove_count(text, cell, counts):
 
 
 def read_sweep(path):
-    """(picked code, {code: f0 Hz}) from a trim bench's run.log."""
+    """(picked code, {code: f0 Hz}) from a sweep bench's run.log."""
     if not os.path.isfile(path):
         raise InputError(f"{path}: missing file")
     sweep, code = {}, None
@@ -202,7 +202,7 @@ def read_sweep(path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("folder", help="a trim run folder of signoff: SPEC/trim/CORNER with run.sp, cells.spice, run.log")
+    ap.add_argument("folder", help="a sweep run folder of signoff: SPEC/sweep/CORNER with run.sp, cells.spice, run.log")
     ap.add_argument("--cell", default="active_inductor")
     ap.add_argument("--ngspice", default="ngspice")
     args = ap.parse_args(argv)

@@ -12,7 +12,7 @@ deck wrote there). From it:
 
     gain_vs_frequency.png  spec/trim/C/gain_trimmed.txt (wrdata: frequency,
                            gain in dB of the sweep at the trimmed code)
-    f0_vs_code.png         spec/trim/C/run.log, the lines
+    f0_vs_code.png         spec/sweep/C/run.log, the lines
                            "trim_sweep: code N f0 F Hz peak G" (every code
                            0..63 whose resonance was found)
     nf_vs_frequency.png    spec/noise/C/nf_curve.txt (wrdata: frequency,
@@ -286,7 +286,7 @@ def load_gain(run, corners, what, out):
 
 
 def load_f0(run, corners, what, out):
-    logs = [(c, run_file(run, "trim", c, "run.log")) for c in corners]
+    logs = [(c, run_file(run, "sweep", c, "run.log")) for c in corners]
     data = [(c, read_trim_sweep(p)) for c, p in logs]
     note = caption(run, [p for _, p in logs], what)
 

@@ -42,12 +42,13 @@ def make_run(tmp_path, corners=("tt", "ss_hot")):
     freq = skrf.Frequency(400, 1800, 141, unit="MHz")
     for k, corner in enumerate(corners):
         trim = run / "spec" / "trim" / corner
+        sweep = run / "spec" / "sweep" / corner
         noise = run / "spec" / "noise" / corner
         pads = run / "spec" / "pads" / corner
-        for d in (trim, noise, pads):
+        for d in (trim, sweep, noise, pads):
             d.mkdir(parents=True)
         shutil.copy(os.path.join(CASES, "plots_gain_trimmed.txt"), trim / "gain_trimmed.txt")
-        shutil.copy(os.path.join(CASES, "plots_trim_sweep.txt"), trim / "run.log")
+        shutil.copy(os.path.join(CASES, "plots_trim_sweep.txt"), sweep / "run.log")
         shutil.copy(os.path.join(CASES, "plots_nf_curve.txt"), noise / "nf_curve.txt")
         w = 2 * np.pi * freq.f
         load = impedance_network(freq.f, 1 / (1 / (55.0 + 5 * k) + 1j * w * 0.2e-12), "load")

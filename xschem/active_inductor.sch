@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 2180 0 0 0 {name=l1001 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2200 -30 2 0 {name=l1002 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2200 30 2 0 {name=l1003 sig_type=std_logic lab=xg}
 T {RTAU ~0.18 kohm X to the M2 gate: with the M2 gate capacitance a small fixed lag, a negative conductance -w0^2 C_lx tau at lx that takes back part of the losses (R3-2); larger values ring at code 63 at ff_cold (extracted)} 2360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 160 0 0 {name=CPT model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 160 0 0 {name=CPT model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 130 2 0 {name=l1004 sig_type=std_logic lab=xg}
 C {devices/lab_pin.sym} 2200 190 2 0 {name=l1005 sig_type=std_logic lab=x}
-T {CPT 14x14 (~0.4 pF) across RTAU: the lag turns to a lead above ~2 GHz, so code 63 (1.3-1.7 GHz) keeps a positive loss and does not ring (R3-13)} 2360 140 0 0 0.2 0.2 {}
+T {CPT 19x19 (~0.75 pF) across RTAU: the lag, about w RTAU C_g / (1 + (w RTAU CPT)^2), falls off above 1/(2 pi RTAU CPT) ~1.2 GHz, so code 63 (1.3-1.7 GHz) keeps more of its loss than the trimmed codes (R3-13); 14x14 left a 12.5 ns decay at ff_cold, code 63 (R4-5), 19x19 7.9 ns} 2360 140 0 0 0.2 0.2 {}

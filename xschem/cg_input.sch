@@ -102,16 +102,16 @@ C {devices/lab_pin.sym} 2220 30 2 0 {name=l1002 sig_type=std_logic lab=cd}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l1003 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2220 0 2 0 {name=l1004 sig_type=std_logic lab=vss}
 T {cascode (R3-12): output resistance ~0.16 Mohm, so the tank impedance does not raise the input impedance (Zin = (1 + Z_tank/r_out)/gm_tot) and the tank does not reach the gate through Cgd} 2360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 160 0 0 {name=RCT W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 160 0 0 {name=RCT W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 160 0 0 {name=l1005 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2200 130 2 0 {name=l1006 sig_type=std_logic lab=vct}
 C {devices/lab_pin.sym} 2200 190 2 0 {name=l1007 sig_type=std_logic lab=vcas}
-T {cascode gate divider, top ~37 kohm from vct (vdd through the switch XMSWC): vcas ~0.65 vdd (1.17 V at 1.8 V), cd ~0.6 V} 2360 140 0 0 0.2 0.2 {}
+T {cascode gate divider, top ~29 kohm from vct (vdd through the switch XMSWC): vcas ~0.70 vdd (1.26 V at 1.8 V), cd ~0.7 V: the CG keeps 100 mV over Vdsat at ss_hot (1.71 V), the cascode 0.4 V} 2360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 320 0 0 {name=RCB W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2180 320 0 0 {name=l1008 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2200 290 2 0 {name=l1009 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2200 350 2 0 {name=l1010 sig_type=std_logic lab=vss}
-T {cascode gate divider, bottom ~67 kohm (~17 uA through both)} 2360 300 0 0 0.2 0.2 {}
+T {cascode gate divider, bottom ~67 kohm (~19 uA through both)} 2360 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 480 0 0 {name=MCVC W=20 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

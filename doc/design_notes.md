@@ -461,7 +461,7 @@ five runs into one column group.
 - Supply, attempt 1 (the RF supply current kept on chip; pads bench with 1.4 nH on vdd and on vss, RF port and mixer load on the on-chip vss): J1's n-well on its own pin vwj1 fed through 1.9 kohm with 10 pF MOS to vss (no DC flows), M2's drain on vdm2 through 1 kohm with 10 pF, the buffer follower's drain on vdf through about 0.5 kohm with 20 pF, the active inductor's PFET rail (MP0, J1, MPU2, MPU3, CF1) on vdd_ai through 20 ohm with 40 pF, the top's decoupling cut from 61,000 to 8,000 um^2 of gate (MRF removed, bulk 4 x 200/10 um behind 6 ohm). supply_swing 0.037 at tt on the schematic, 0.153 with the core extracted. Cause (side deck of branch currents, ideal supply, extracted, tt): 30 mA/V still came through the AI rail's 20 ohm, from about 140 mA/V that X drives into it (the drawn X has 30.5 fF of wiring to vdd, J1's output conductance and its Cgd into CF1); the well and M2's drain now carry 1.7 and 2.8 mA/V, the buffer 1.8, R_D and the booster's load 18 and 23 mA/V in nearly opposite phase.
 - Supply, attempt 2 (not kept): the AI rail at 40 ohm with 50 pF (6,000 um^2, the budget of J1's rail filter). supply_swing 0.070 / 0.071 / 0.058 / 0.059 / 0.058 at tt / ss_hot / ss_cold / ff_hot / ff_cold (signoff run, extracted core), supply_gain 0.06 / 0.11 / 0.08 / 0.005 / 0.02 dB (met); the wires' resonance at 0.34-0.43 GHz, its Q 0.1-0.7. x_headroom at ss_cold, code 63: 76 mV on the schematic (limit 50). It cost X's room at ss_hot: bandwidth 147 MHz (locked limit 150, budget 130) and gain 21.2 dB (below); the rail went back to 20 ohm with the 50 pF kept: supply_swing 0.123 at tt and 0.049 at ss_hot (pads bench, extracted core). The AI rail still leaks about 12 mA/V at tt; at ss_hot, where the gain is 8 dB lower, R_D's current no longer balances the booster's (20 mA/V) and the booster dominates.
 - Supply, attempt 3 (side decks on the extracted core, tt code 26 and ss_hot code 49; not kept): R_D and the booster's load on one node fed through 30 ohm with 20 pF gave 0.077 / 0.039 at tt / ss_hot (their currents had been cancelling the AI rail's at tt); CF1's bottom plate on vss instead of the AI rail took the rail's current from 12.3 to 9.3 mA/V and gave 0.028 / 0.073 alone, 0.060 / 0.038 with the CG feed filter. Missed after attempt 3 (signoff/pending): what is left is X's swing into the AI rail (wiring and J1's own output conductance), which a resistor limited by X's headroom can't stop; the next levers are X's wiring shielded to vss inside the drawn inductor, CF1 to vss, and the CG's two feeds filtered together.
-- Stability for any source (bench stability, extracted core): Re(Z_in) stays positive from 10 MHz to 10 GHz at every corner and code (least about 18-20 ohm, at 10 GHz), but at ff_cold, code 63, the tank rings at about 1.56 GHz with a 12.6 ns decay time constant with rf_in open (11.3 ns shorted; limit 10 ns): the lag RTAU with CPT, which returns part of the loss at the trimmed codes (R3-2, R3-13), leaves too little damping at the top code of the fast cold corner. Not fixed in this step: a smaller lag or a code-dependent one is the lever (R3-13 found RTAU 0.74 kohm ringing there, hence 0.18 kohm).
+- Stability for any source (bench stability, extracted core): Re(Z_in) stays positive from 10 MHz to 10 GHz at every corner and code (least about 18-20 ohm, at 10 GHz), but at ff_cold, code 63, the tank rings at about 1.56 GHz with a 12.6 ns decay time constant with rf_in open (11.3 ns shorted; limit 10 ns): the lag RTAU with CPT, which returns part of the loss at the trimmed codes (R3-2, R3-13), leaves too little damping at the top code of the fast cold corner. Not fixed in that step: a smaller lag or a code-dependent one is the lever (R3-13 found RTAU 0.74 kohm ringing there, hence 0.18 kohm).
 - Wake bench, settled start never set: `let wg_out = abs(wg_gdb) > $wg_tol` in window_gain.inc wrote a file named 1 (in a let line, > is a redirection), so every run read "past the run". Fix: the operator gt.
 - Wake and power-up benches, tone as a PWL of its own points (R5-5's first plan): the settled power-up window read 0.20 dB under the AC gain at tt (0.11 dB with 32 points a period). Cause: ngspice takes a backward-Euler step after every breakpoint, which damps the high-Q tank. Fix: the tone is a B-source on a four-point PWL envelope a burst, and a bench-only pacer (a 5.49 GHz sine on the same envelope into 100 ohm and 1 pF, joined to nothing else) holds the step near 45 a period inside the bursts; outside them the step is at most 5 ns (wake) and 50 ns (power-up). Within 0.03 dB of AC.
 - window_gain.inc's meas lines were read by signoff as figures (14 wg_m* lines a run). Fix: trapezoidal sums on vectors.
@@ -469,3 +469,6 @@ five runs into one column group.
 - J1's n-well on its own filtered node (R5-3) is not free: the well swings about Cj / C_well of X's swing (107 fF against the 10 pF CWJ1, about 1 %), and J1's body effect turns that into a current into X, a conductance of the order of G_X itself. At ss_hot, schematic, code 23: gain 27.4 dB and bandwidth 82 MHz with the well on vdd, 25.9 dB and 99 MHz with it on the filtered node (every other filter shorted). With the well on the inductor's rail instead (no body effect from the rail, but its current joins the rail): 156 MHz at 40 ohm, 123 MHz at 20 ohm (extracted, ss_hot). Kept on its own node: it takes 293 mA/V of v(rf_in) off the supply for about 1.5 dB at ss_hot.
 - The inductor's rail resistor against X's room (extracted core, ss_hot, trim bench): rail at about 0 / 20 / 40 ohm gave gain 23.6 / 22.6 / 21.2 dB and bandwidth 111 / 124 / 147 MHz (the tree before these filters: 24.8 dB, 98 MHz, code 45). Kept at 20 ohm so that the bandwidth stays inside the budget (50-130 MHz) and the locked row (150 MHz) keeps its margin; the supply row stays missed (signoff/pending).
 - Proposal (not built) for the DC-node filter capacitors as MOS (side decks of the drawn-inductor work, each device at its node's DC level from a transient of the core at its trimmed code): CF1 (pg to the rail) as pfet_01v8_lvt, 38 fingers of 8.5 um, L 1 um, 1.93 pF at tt (5.5-6.3 fF/um^2 over the corners; pfet_01v8 gives only 2.6 fF/um^2 at that bias), about 560 um^2, sharing the mirror row's well; CF2 (n2f to vss) as nfet_01v8 15 x 8.5 um, L 2 um, 1.98 pF, about 360 um^2; CVC (vc to vss) nfet_01v8 28 x 8.5 um, L 1 um, 1.92 pF, about 375 um^2. About 1,300 um^2 against 3,100 um^2 of MIM (58 % less device area); the cell shrinks about 5 % with CVC alone and about a third with the left column gone and RF1/RF2 folded. Estimated series resistance (on-resistance over 12, not simulated: the kit's models carry none) about 20 ohm for CF1 against its 90 ohm at 915 MHz: its effect on J1's gate at RF needs a bench with an explicit resistor. An LVS fault with a wrong gate net on such a capacitor should be planted, since netgen may drop devices whose source and drain are tied.
+- source_stability_tau, the lever (R4-5): the lag that RTAU sets with M2's gate capacitance C_g goes about as w RTAU C_g / (1 + (w RTAU CPT)^2), so a larger CPT takes more of it away at code 63 (1.3-1.7 GHz) than at the trimmed codes near 915 MHz, where a smaller RTAU takes it away about evenly. Attempt 1 (stability bench at ff_cold and trim bench at ss_hot, extracted core, each alone, with the cascode divider below): CPT 14 -> 17 um: tau 12.5 -> 9.34 ns (code 63, rf_in open, about 1.56 GHz; 8.6 ns shorted); ss_hot bandwidth 122.5 -> 128.5 MHz, gain at 915 MHz 23.2 -> 22.8 dB, code 46 -> 47. Attempt 2 (kept): CPT 19 um: tau 7.91 ns at ff_cold; ss_hot bandwidth 131.0 MHz, gain 22.6 dB, code 47. CPT 20 um does not fit the tau row (the layout's plan stops it: 'CPT reaches out of the core'). The cascode divider alone left tau at 12.5 ns.
+- cg_margin at ss_hot, 64.9 mV (cg bench, extracted core; budget 100 mV): the CG's drain (0.42 V) sits under the cascode's gate by one Vgs, and the divider put that gate at 0.65 vdd, 1.11 V at ss_hot's 1.71 V, while the cascode itself kept 485 mV over its Vdsat. Attempt 1 (kept): the divider's top RCT 36 -> 28 um (about 29 kohm), the gate at 0.70 vdd: cg_margin 142 mV at ss_hot and 270 mV at tt (was 188), the cascode's own margin about 0.4 V at ss_hot; the CG's output resistance with the cascode 68 -> 109 kohm at ss_hot. ss_hot's bandwidth 124.0 -> 122.5 MHz and gain 22.6 -> 23.2 dB (trim bench, extracted core).
+- CI's time: signoff's run of signoff/sontank.toml took about 45 minutes (2,726 s beside other work). Cause: the trim bench swept all 64 codes (64 resonances, about 10,600 AC points) in each of its 155 runs (30 mismatch samples and the nominal part at five corners), about 50 s a run against 9 s for the procedure, the trimmed response and codes 0, 32 and 63. Fix: the 64-code sweep is a bench of its own (benches/sweep.sp, row trim_best_code) on the nominal part at each corner; `make sweep-mismatch` runs it over the 30 samples at tt for the error budget's code steps. Every figure of the trim bench is unchanged at tt (code 25, 914.97 MHz, 28.96 dB, 72.3 MHz, 620.36 / 989.29 / 1282.3 MHz).
