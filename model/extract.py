@@ -12,7 +12,8 @@ as 'name = value' and exits non-zero when any simulation or extraction fails.
 
 1. Transistors (deck tr.sp, the whole amplifier as the other benches see it,
    amp_fixture.inc): the procedure (trim_search.inc) gives the trimmed code T;
-   the resonance at codes 0, 32, 63 and T; a transient at T gives the bias
+   the resonance at the compared codes (0, each bit alone: 1, 2, 4, 8, 16,
+   32, and 63) and T; a transient at T gives the bias
    (checked against the operating point); then, with 100 nF holders on rf_in,
    tank, lx and X (1e-21 F, open, until then), each node driven in turn
    (1 V AC behind its holder, the others held) at codes 0, 16, 32, 48, 63
@@ -27,10 +28,13 @@ as 'name = value' and exits non-zero when any simulation or extraction fails.
    the five codes, every other element a quadratic in code; the devices'
    gm2/gm and gm3/gm set the model's second- and third-order terms.
 4. Model (deck mod.sp, the Verilog-A model compiled by OpenVAF on the same
-   pin fixture): the procedure, the resonance at codes 0, 32, 63 and T, and
-   f0 and loaded Q at every code (the code-sweep record, model_sweep.csv).
-   f0_err_pct is the worst |f_model - f_transistors| / f_transistors over
-   codes 0, 32, 63 and T.
+   pin fixture): the procedure, the resonance at the compared codes and T,
+   and f0 and loaded Q at every code (the code-sweep record,
+   model_sweep.csv). f0_err_pct is the worst |f_model - f_transistors| /
+   f_transistors over the compared codes and T. Each bit alone is compared
+   so that a DAC bit wired to another pin or weight shows whatever code the
+   procedure picks (the model takes the DAC's binary weights): with bits 2
+   and 3 crossed, a trimmed code with both bits equal agrees by itself.
 5. Linearity on the model at code T (decks tone.sp, two.sp): a 915 MHz tone
    from -100 to -40 dBm (compression.csv, p1db_dbm), and two tones at 914 and
    916 MHz, IM3 at 912 and 918 MHz, at two levels 6 dB apart well under the
@@ -49,7 +53,7 @@ sys.path.insert(0, ROOT)
 from sontank import modelfit as mf  # noqa: E402
 
 EXTRACT_CODES = (0, 16, 32, 48, 63)
-COMPARE_CODES = (0, 32, 63)
+COMPARE_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 FREQ_GRID = (0.45e9, 0.55e9, 0.65e9, 0.75e9, 0.85e9, 0.95e9, 1.05e9, 1.15e9,
              1.3e9, 1.45e9, 1.6e9, 1.8e9)
 B_UNITS = 40           # the DAC's always-on base units (trim_search.inc's trim_b)

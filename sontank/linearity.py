@@ -154,7 +154,7 @@ def report(run, doc_path, csv_path, now=None):
     out.append("")
     out.append(f"Trimmed code (transistors' procedure): {int(mfig['code'])}; the model's procedure "
                f"picks {int(mfig.get('model_code', -1))}. Model against transistors, worst over "
-               f"codes 0, 32, 63 and the trimmed code: {mfig['f0_err_pct']:.2f} % "
+               f"codes 0, 1, 2, 4, 8, 16, 32, 63 and the trimmed code: {mfig['f0_err_pct']:.2f} % "
                f"(row model_agreement, at most 2 %).")
     out.append("")
     out.append("## Compression at 915 MHz, trimmed code (DR-12)")

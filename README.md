@@ -130,9 +130,12 @@ project, rebuilds and reruns; the row it names must then fail.
   the bias block's start-up injector gate typed as vss; row startup.
 - tests/faults/dac_bits_2_3_crossed.patch (circuit, signoff/sontank.toml):
   the trim DAC's pins trim2 and trim3 crossed in the top schematic. The
-  procedure still trims the transistors (to code 27 at tt, whose resonance
-  is that of code 23), but the model, which takes the DAC's binary weights,
-  is 4.3 % off there: row model_agreement, a figure of the model bench.
+  procedure still trims the transistors (to code 28 at tt, 939.4 MHz, where
+  the two bits are equal and the crossing does not show), but the model
+  bench compares the model, which takes the DAC's binary weights, with the
+  transistors at each bit alone too: code 8 is 7.55 % off (`signoff sim
+  signoff/sontank.toml model --corner tt` on the patched tree); row
+  model_agreement, a figure of the model bench.
 - tests/faults/cascode_switch_gate_on_en.patch (circuit, power-down,
   signoff/sontank.toml): the cascode divider's series switch gets en on its
   gate instead of en inverted, so the divider conducts with en low; row

@@ -472,3 +472,4 @@ five runs into one column group.
 - source_stability_tau, the lever (R4-5): the lag that RTAU sets with M2's gate capacitance C_g goes about as w RTAU C_g / (1 + (w RTAU CPT)^2), so a larger CPT takes more of it away at code 63 (1.3-1.7 GHz) than at the trimmed codes near 915 MHz, where a smaller RTAU takes it away about evenly. Attempt 1 (stability bench at ff_cold and trim bench at ss_hot, extracted core, each alone, with the cascode divider below): CPT 14 -> 17 um: tau 12.5 -> 9.34 ns (code 63, rf_in open, about 1.56 GHz; 8.6 ns shorted); ss_hot bandwidth 122.5 -> 128.5 MHz, gain at 915 MHz 23.2 -> 22.8 dB, code 46 -> 47. Attempt 2 (kept): CPT 19 um: tau 7.91 ns at ff_cold; ss_hot bandwidth 131.0 MHz, gain 22.6 dB, code 47. CPT 20 um does not fit the tau row (the layout's plan stops it: 'CPT reaches out of the core'). The cascode divider alone left tau at 12.5 ns.
 - cg_margin at ss_hot, 64.9 mV (cg bench, extracted core; budget 100 mV): the CG's drain (0.42 V) sits under the cascode's gate by one Vgs, and the divider put that gate at 0.65 vdd, 1.11 V at ss_hot's 1.71 V, while the cascode itself kept 485 mV over its Vdsat. Attempt 1 (kept): the divider's top RCT 36 -> 28 um (about 29 kohm), the gate at 0.70 vdd: cg_margin 142 mV at ss_hot and 270 mV at tt (was 188), the cascode's own margin about 0.4 V at ss_hot; the CG's output resistance with the cascode 68 -> 109 kohm at ss_hot. ss_hot's bandwidth 124.0 -> 122.5 MHz and gain 22.6 -> 23.2 dB (trim bench, extracted core).
 - CI's time: signoff's run of signoff/sontank.toml took about 45 minutes (2,726 s beside other work). Cause: the trim bench swept all 64 codes (64 resonances, about 10,600 AC points) in each of its 155 runs (30 mismatch samples and the nominal part at five corners), about 50 s a run against 9 s for the procedure, the trimmed response and codes 0, 32 and 63. Fix: the 64-code sweep is a bench of its own (benches/sweep.sp, row trim_best_code) on the nominal part at each corner; `make sweep-mismatch` runs it over the 30 samples at tt for the error budget's code steps. Every figure of the trim bench is unchanged at tt (code 25, 914.97 MHz, 28.96 dB, 72.3 MHz, 620.36 / 989.29 / 1282.3 MHz).
+- The planted fault with trim bits 2 and 3 crossed escaped (clean-clone .ci/run after the CPT and divider changes): the procedure on the faulted transistors stopped at code 28 (939.4 MHz), where bits 2 and 3 are equal, so the model and the transistors agreed at every compared code (0, 28, 32, 63; worst 1.04 %). Cause: model_agreement compared the codes that the procedure and the extraction happen to use, and none had exactly one of the two bits set. Fix: the model bench compares each bit alone as well (codes 1, 2, 4, 8, 16): the faulted tree reads 7.55 % at code 8 and fails the row; the tree itself 1.04 % (code 0; codes 1-16 within 0.91 %), model bench at tt, extracted core.
