@@ -3,13 +3,16 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/active_inductor.tcl
 # writes build/layout/active_inductor.gds.
 #
-# Floor plan, bottom to top: RF2; bottom tracks (vc n2 n2f vss); MVC MN2D MJ2
-# under M1; M1; M3 with M2 (deep n-well) on its right; channel (vc); tau
-# row: CPT over M3, x's verticals through its bottom plate, and RTAU over
-# M2, its xg end on M2's gate vertical; MJ1 rows in an n-well of their own
-# (vwj1); MPU2 MPU3 MP0 in theirs (vdd); top tracks (vdd pg n2 vc ibias);
-# RF1. CF1 CF2 on the left; CT CC CVC on the right, CT and CC on the lx
-# vertical.
+# Floor plan, bottom to top: RF2 (two segments in one guard ring); bottom
+# tracks (vc n2 n2f vss); MVC MN2D MJ2 under M1; M1; M3 with M2 (deep
+# n-well) on its right; channel (vc); tau row: CPT over M3, x's verticals
+# through its bottom plate, and RTAU over M2, its xg end on M2's gate
+# vertical; MJ1 rows in an n-well of their own (vwj1); MPU2 MPU3 MP0 in
+# theirs (vdd); top tracks (vdd pg n2 vc ibias); RF1 (two segments). The
+# right column, bottom up: the MIMs CT and CC on the lx vertical, then the
+# MOS capacitors CF2 and CVC (gates n2f and vc on the right edge, down to
+# the bottom tracks and up to the top ones, their vss on an m2 spine down to
+# the rail) and CF1 (n-well of its own on vdd, under the top tracks).
 # Metal: m1 in devices, m2 across (straps, tracks), m3 up and down, m4 to
 # the MIM top plates.
 
@@ -24,17 +27,19 @@ set S(MPU3) {w 8.5 l 1    nf 1  type pfet_01v8_lvt}
 set S(MN2D) {w 2   l 2    nf 1  type nfet_01v8}
 set S(MJ2)  {w 2   l 2    nf 1  type nfet_01v8}
 set S(MVC)  {w 0.5 l 2    nf 1  type nfet_01v8}
+# MOS capacitors (source, drain and body on one net)
+set S(CF1)  {w 592    l 0.5 nf 37 type pfet_01v8_lvt}
+set S(CF2)  {w 127.4  l 2 nf 13 type nfet_01v8}
+set S(CVC)  {w 238.05 l 1 nf 23 type nfet_01v8}
 # cap_mim_m3_1 W L (um)
-set C(CF1) {31 31}
-set C(CVC) {31 31}
-set C(CF2) {31 31}
 set C(CT)  {12 12}
 set C(CC)  {30 30}
 set C(CPT) {19 19}
-# res_high_po W L (um)
-set R(RF1)  {0.35 98}
-set R(RF2)  {0.35 98}
-set R(RTAU) {5.73 2}
+# res_high_po W L (um) and segments in series (the schematic's L over
+# segments each; LVS merges them)
+set R(RF1)  {0.35 98 2}
+set R(RF2)  {0.35 98 2}
+set R(RTAU) {5.73 2 1}
 
 # ---- Layout choices
 set J1ROWS 2     ;# MJ1 in rows of nf/J1ROWS fingers
@@ -235,20 +240,27 @@ proc top {name} {
     list [expr {[gv $name cx] + [gv $name tx]}] [gv $name cy] \
         [expr {[gv $name w]/2.0 - .3}] [expr {[gv $name l]/2.0 - .3}]
 }
-proc res {name wl {nwell 0}} {
+proc res {name wln {nwell 0}} {
     global G
-    lassign $wl w l
+    lassign $wln w l nx
+    set l [q [expr {double($l)/$nx}]]
     # the kit draws each width as its own device: 0.35 -> res_high_po_0p35
     set type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
     set p [sky130::${type}_defaults]
-    dict set p l $l; dict set p viagl 100; dict set p viagr 100; dict set p n_guard $nwell
+    dict set p l $l; dict set p nx $nx
+    dict set p viagl 100; dict set p viagr 100; dict set p n_guard $nwell
     spot
     magic::gencell sky130::$type $name {*}$p
     select cell $name; clockwise 90; select clear
     lassign [fixed $name] x1 y1 x2 y2
     # lying along x: terminals at +-(l/2 + 1) (0.35 and 1.41 wide alike),
-    # guard sides at +-hy in y
-    set G($name) [dict create l $l hy $x2 hl $y2 term [expr {$l/2.0 + 1.0}] cx 0 cy 0]
+    # guard sides at +-hy in y; segments ay apart in y (0.35 wide: 0.83)
+    if {$nx > 1 && abs($w - 0.35) > 0.001} {error "$name: folded only at 0.35 um"}
+    set G($name) [dict create l $l nx $nx hy $x2 hl $y2 term [expr {$l/2.0 + 1.0}] ay 0.83 cx 0 cy 0]
+}
+# y of segment k (0 at the bottom) of a resistor
+proc yseg {name k} {
+    expr {[gv $name cy] + ($k - ([gv $name nx] - 1)/2.0)*[gv $name ay]}
 }
 
 # =====================================================================
@@ -261,20 +273,17 @@ load active_inductor
 set nrow [expr {[dict get $S(MJ1) nf] / $J1ROWS}]
 if {$nrow * $J1ROWS != [dict get $S(MJ1) nf]} {error "MJ1 nf must divide into $J1ROWS rows"}
 for {set i 0} {$i < $J1ROWS} {incr i} {mos J1_$i $S(MJ1) 0 $nrow}
-foreach d {MP0 MPU2 MPU3 M3 MN2D MJ2 MVC} {mos $d $S($d)}
+foreach d {MP0 MPU2 MPU3 M3 MN2D MJ2 MVC CF1 CF2 CVC} {mos $d $S($d)}
 mos M1 $S(M1) $DUM
 mos M2 $S(M2) $DUM
-foreach c {CF1 CF2} {cap $c $C($c) 1}
-foreach c {CT CC CVC} {cap $c $C($c)}
+foreach c {CT CC} {cap $c $C($c)}
 cap CPT $C(CPT) 1
 res RF1 $R(RF1) 1
 res RF2 $R(RF2)
 res RTAU $R(RTAU)
 
 # ---- Columns (x)
-set capw 0; foreach c {CF1 CF2} {set capw [expr {max($capw, [gv $c hx])}]}
-set xcap [expr {$capw + 0.5}]                ;# cap column centre
-set xs_n2 [expr {$xcap + $capw + 1.5}]       ;# side verticals n2, vc
+set xs_n2 1.5                                ;# side verticals n2, vc
 set xs_vc [expr {$xs_n2 + 1.2}]
 # core half width: widest row
 set p0w 0; foreach d {MP0 MPU3 MPU2} {set p0w [expr {$p0w + 2*[gv $d hx] + 1.0}]}
@@ -305,10 +314,11 @@ set yJ [q [expr {max($ytau + 2*[gv CPT hy] + 1.5, $yA + [gv M2 hy] + $DNM + 4.5 
 for {set i 0} {$i < $J1ROWS} {incr i} {set yJ$i [q [expr {$yJ + $i*(2*$hyj + 0.6)}]]}
 set hyp 0; foreach d {MP0 MPU3 MPU2} {set hyp [expr {max($hyp, [gv $d hy])}]}
 set yP [q [expr {[set yJ[expr {$J1ROWS-1}]] + $hyj + 2*$NWE + $NWS + $hyp}]]
-# the cap columns may need the top tracks higher than the pfets do
-set ycl [expr {$yvss + 1.2 + 2*[gv CF2 hy] + 1.6 + 2*[gv CF1 hy] + 2.0}]
-set ycr [expr {$yvss + 1.2 + 2*([gv CT hy] + [gv CC hy] + [gv CVC hy]) + 2*1.6 + 2.0}]
-set yP [q [expr {max($yP, max($ycl, $ycr) - $hyp - 1.2)}]]
+# the right column may need the top tracks higher than the pfets do: CT,
+# CC, CF2, CVC, then CF1's ring top level with the mirror row's
+set ycr [expr {$yvss + 1.2 + 2*([gv CT hy] + [gv CC hy]) + 1.6 + 1.0 \
+    + 2*([gv CF2 hy] + [gv CVC hy]) + 0.6 + 2*$NWE + 0.6 + 2*[gv CF1 hy]}]
+set yP [q [expr {max($yP, $ycr - $hyp)}]]
 set yt_vdd [q [expr {$yP + $hyp + 1.2}]]
 set yt_pg [expr {$yt_vdd + $TP}]
 set yt_n2t [expr {$yt_pg + $TP}]
@@ -338,20 +348,27 @@ foreach d {MVC MN2D MJ2} {
     put $d [expr {$x + [gv $d hx]}] $yC
     set x [expr {$x + 2*[gv $d hx] + 1.0}]
 }
-# left column: CF1 faces the top tracks, CF2 the bottom ones
-put CF1 $xcap [q [expr {$yt_vdd - 2.0 - [gv CF1 hy]}]]
-put CF2 $xcap [q [expr {$yvss + 1.2 + [gv CF2 hy]}]]
-# right column, bottom up: CT and CC beside rows A-B on the lx vertical, CVC
-set xrc [q [expr {$xlx + 1.0 + max([gv CT hx], [gv CC hx], [gv CVC hx])}]]
+# right column, bottom up: CT and CC beside rows A-B on the lx vertical;
+# CF2, CVC; CF1 with its ring top level with the mirror row's
+set rcw 0; foreach d {CT CC CF2 CVC CF1} {set rcw [expr {max($rcw, [gv $d hx])}]}
+# (CC's capm 1.34 um from the lx vertical, capm.11)
+set xrc [q [expr {$xlx + 1.0 + max($rcw, [gv CC hx] + 0.5)}]]
 put CT $xrc [q [expr {$yvss + 1.2 + [gv CT hy]}]]
 put CC $xrc [q [expr {[gv CT cy] + [gv CT hy] + 1.6 + [gv CC hy]}]]
-put CVC $xrc [q [expr {[gv CC cy] + [gv CC hy] + 1.6 + [gv CVC hy]}]]
+put CF2 $xrc [q [expr {[gv CC cy] + [gv CC hy] + 1.0 + [gv CF2 hy]}]]
+put CVC $xrc [q [expr {[gv CF2 cy] + [gv CF2 hy] + 0.6 + [gv CVC hy]}]]
+put CF1 $xrc [q [expr {$yP + $hyp - [gv CF1 hy]}]]
+# right edge: the vss spine (m2) and the gate verticals (m3, n2f down from
+# CF2, vc up from CVC)
+set xsp [q [expr {$xrc + $rcw + 0.4}]]
+set xe [q [expr {$xsp + 1.0}]]
 put RF1 [q [expr {0.5 + [gv RF1 hl]}]] $yrf1
 put RF2 [q [expr {0.5 + [gv RF2 hl]}]] $yrf2
 # what this plan needs of the sizes
 proc need {cond msg} {if {![uplevel 1 [list expr $cond]]} {error "layout plan: $msg"}}
-need {[gv CF1 cy] - [gv CF1 hy] > [gv CF2 cy] + [gv CF2 hy] + 1.59} "CF1 and CF2 overlap in the left column"
-need {[gv CVC cy] + [gv CVC hy] + 1.99 < $yt_vdd} "the right column reaches the top tracks"
+need {[gv CF1 cy] - [gv CF1 hy] - $NWE > [gv CVC cy] + [gv CVC hy] + 0.59} "CF1's n-well reaches CVC"
+need {[gv CF1 cy] + [gv CF1 hy] + 1.19 < $yt_vdd} "the right column reaches the top tracks"
+need {$xrc - [gv CF1 hx] - [gv J1_0 cx] - [gv J1_0 hx] - 2*$NWE > $NWS - 0.001} "CF1's n-well is too close to J1's"
 need {[gv MJ2 cx] + [gv MJ2 hx] < [gv M1 cx] + [gv M1 hx]} "MVC MN2D MJ2 are wider than M1"
 need {[gv CPT cx] - [gv CPT hx] > $xc - $corehw} "CPT reaches out of the core"
 need {[lindex [top CPT] 0] + [lindex [top CPT] 2] - 0.4 > [col M3 0] + 0.8} "CPT is not over M3"
@@ -579,40 +596,81 @@ reach t_n2 $xs_n2; reach b_n2 $xs_n2
 v2 $xs_vc $yt_vct; v2 $xs_vc $yc_vc; v2 $xs_vc $yt_vc; m3v $xs_vc $yt_vc $yt_vct
 reach t_vc $xs_vc; reach c_vc $xs_vc; reach b_vc $xs_vc
 
-# ---- Resistors: ends to their tracks, guard ring to its supply
-foreach {d ta tb} {RF1 t_pg t_ib RF2 b_n2f b_n2} {
-    totrack $ta [expr {[gv $d cx] - [gv $d term]}] [gv $d cy] m1
-    totrack $tb [expr {[gv $d cx] + [gv $d term]}] [gv $d cy] m1
+# ---- Resistors: the two segments joined at their left ends (m1), their
+# right ends to the tracks: the segment nearer the tracks at 0.7 um in, the
+# other 0.7 um out, its vertical passing over the first's head; the guard
+# ring to its supply 2 um in from there. RF1: near ibias, far pg; RF2: near
+# n2f, far n2.
+foreach {d near far kn kf} {RF1 t_ib t_pg 0 1 RF2 b_n2f b_n2 1 0} {
+    set xl [expr {[gv $d cx] - [gv $d term]}]
+    set xr [expr {[gv $d cx] + [gv $d term]}]
+    r m1 [expr {$xl-1.0}] [expr {[yseg $d 0] - .125}] [expr {$xl+1.0}] [expr {[yseg $d 1] + .125}]
+    totrack $near [expr {$xr - 0.7}] [yseg $d $kn] m1
+    totrack $far [expr {$xr + 0.7}] [yseg $d $kf] m1
 }
-# (1.5 um in from the resistors' left ends, where CF1 and CF2 meet the
-# same supplies)
-set xcs [expr {max([gv RF1 cx] - [gv RF1 term], [gv RF2 cx] - [gv RF2 term]) + 1.5}]
+# (RF2's at its left end: its right end lies under CT, whose bottom plate
+# wants 1.2 um from other m3, capm.2b)
+set xcs [expr {[gv RF1 cx] + [gv RF1 term] - 2.0}]
+set xr1 [list [expr {$xcs + 2.0 - 0.7}] [expr {$xcs + 2.0 + 0.7}]]
 totrack t_vdd $xcs [expr {$yrf1 - [gv RF1 hy]}] m1
-v12 $xcs [expr {$yrf2 + [gv RF2 hy]}]; m3v $xcs [expr {$yrf2 + [gv RF2 hy]}] $yvss
+set x [expr {[gv RF2 cx] - [gv RF2 term] + 2.5}]
+v12 $x [expr {$yrf2 + [gv RF2 hy]}]; m3v $x [expr {$yrf2 + [gv RF2 hy]}] $yvss; v2 $x $yvss
 
-# ---- MIM caps. Top plate (m4) out past the bottom plate to a via3.
-# CF1: top pg, bottom vdd
-lassign [top CF1] x y hx hy
-set yo [expr {[gv CF1 cy] + [gv CF1 hy] + 1.5}]
-r m4 [expr {$x-.5}] $y [expr {$x+.5}] [expr {$yo+.2}]
-v3 $x $yo; m3v $x $yo $yt_pg; v2 $x $yt_pg; reach t_pg $x
-r m3 [expr {$xcs-.5}] [expr {[gv CF1 cy] + [gv CF1 hy] - 0.5}] [expr {$xcs+.5}] [expr {$yt_vdd+.2}]
-# CF2: top n2f, bottom vss
-lassign [top CF2] x y hx hy
-set yo [expr {[gv CF2 cy] - [gv CF2 hy] - 1.5}]
-r m4 [expr {$x-.5}] [expr {$yo-.2}] [expr {$x+.5}] $y
-v3 $x $yo; m3v $x $yt_n2f $yo; v2 $x $yt_n2f; reach b_n2f $x
-r m3 [expr {$xcs-.5}] [expr {$yvss-.2}] [expr {$xcs+.5}] [expr {[gv CF2 cy] - [gv CF2 hy] + 0.5}]
-v2 $xcs $yvss
-# CVC: top vc up to the top track, bottom vss down an m2 line to the rail
-lassign [top CVC] x y hx hy
-set yo [expr {[gv CVC cy] + [gv CVC hy] + 1.5}]
-r m4 [expr {$x-.5}] $y [expr {$x+.5}] [expr {$yo+.2}]
-v3 $x $yo; m3v $x $yo $yt_vct; v2 $x $yt_vct; reach t_vc $x
-# (via2 on a bottom plate beside its capm, not under it)
-set x [expr {[gv CVC cx] + [gv CVC w]/2.0 + 0.1}]
-set y [expr {[gv CVC cy] - [gv CVC hy] + 0.5}]
-v2 $x $y; r m2 [expr {$x-.2}] [expr {$yvss-.6}] [expr {$x+.2}] $y
+# ---- MOS capacitors
+# CF2 and CVC (vss): source and drain straps out to the vss spine on the
+# right, their rings' m1 sides onto it too; the gate bar out past the ring
+# (over its li side) to the right edge: CF2's bottom one down to the n2f
+# track, CVC's top one up to the vc track.
+foreach d {CF2 CVC} {
+    band $d s t {} [expr {$xsp + .2}]
+    band $d d b {} [expr {$xsp + .2}]
+    foreach side {t b} {
+        set y [yring $d $side]
+        r m1 [expr {[gv $d cx] + [gv $d hx] - 0.1}] [expr {$y-.115}] [expr {$xsp+.18}] [expr {$y+.115}]
+        v1 $xsp $y
+    }
+}
+proc gateout {d s} {
+    gbar $d $s
+    lassign [xgates $d] xa xb
+    set y [ypad $d $s]
+    r m1 $xb [expr {$y-.13}] [expr {$::xe+.18}] [expr {$y+.13}]
+    return $y
+}
+totrack b_n2f $xe [gateout CF2 b] m1
+# CVC, M3's gate at RF: both bars out, so each finger's gate is fed from
+# both ends (its poly resistance a quarter of one end's)
+set y [gateout CVC b]; v12 $xe $y
+totrack t_vc $xe [gateout CVC t] m1
+m3v $xe $y [ypad CVC t]
+r m2 [expr {$xsp-.2}] [expr {$yvss-.6}] [expr {$xsp+.2}] [expr {[yring CVC t] + .2}]
+# CF1 (pg to vdd): both straps, both gate bars; m3 verticals to the vdd
+# track tapping the straps and the ring (its n-well tap), and between them
+# to the pg track tapping both gate bars, clear of RF1's ring tap
+band CF1 d b
+band CF1 s t
+gbar CF1 t; gbar CF1 b
+set x1 [expr {[col CF1 0] + 0.4}]; set x2 [expr {[col CF1 [gv CF1 n]] - 0.4}]
+set cfv [slots $x1 $x2 4.0]
+foreach x $cfv {
+    m3v $x [yring CF1 b] $yt_vdd
+    v2 $x $yt_vdd; reach t_vdd $x
+    v2 $x [ydb CF1]; v2 $x [ysb CF1]
+    ringtap CF1 t $x; ringtap CF1 b $x
+}
+set cfg {}
+foreach x $cfv {
+    set xg [expr {$x + 2.0}]
+    set ok [expr {$xg < $x2}]
+    foreach a [concat $xcs $xr1] {if {abs($xg - $a) < 1.2} {set ok 0}}
+    if {$ok} {lappend cfg $xg}
+}
+foreach x $cfg {
+    gatetap CF1 b $x; gatetap CF1 t $x
+    m3v $x [ypad CF1 b] $yt_pg
+    v2 $x $yt_pg; reach t_pg $x
+}
+need {[llength $cfg] >= 3} "CF1 has too few gate taps"
 # CT: top lx left to the lx vertical, bottom vss down to the rail
 lassign [top CT] x y hx hy
 r m4 $xlx [expr {$y-.5}] $x [expr {$y+.5}]
@@ -631,7 +689,7 @@ foreach t [array names TR] {
     lassign $TR($t) y xs
     m2h $y [expr {[tcl::mathfunc::min {*}$xs] - .3}] [expr {[tcl::mathfunc::max {*}$xs] + .3}]
 }
-r m2 [expr {[gv CF2 cx] - [gv CF2 hx]}] [expr {$yvss-.6}] [expr {[gv CVC cx] + [gv CVC w]/2.0 + 0.3}] [expr {$yvss+.6}]
+r m2 0.5 [expr {$yvss-.6}] [expr {$xsp + .3}] [expr {$yvss+.6}]
 
 # ---- Ports, labelled on metal in the top cell, clear of vias
 proc pin {name layer x y} {
@@ -646,7 +704,7 @@ proc between {t} {
 }
 pin vdd metal2 [between t_vdd] $yt_vdd
 pin ibias metal2 [between t_ib] $yt_ib
-pin vss metal2 [expr {([gv CF2 cx] - [gv CF2 hx] + $xcs - .5)/2.0}] $yvss
+pin vss metal2 1.0 $yvss
 pin lx metal3 $xlx [expr {($yg1 + [yband M2 b])/2.0}]
 pin tank metal4 [lindex [top CC] 0] [gv CC cy]
 # vwj1 on its strap beside J1_0's middle, vdm2 on the drain vertical

@@ -18,11 +18,16 @@ C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=RF1 W=0.35 L=98 model=res_high_
 C {devices/lab_pin.sym} -20 160 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 130 2 0 {name=l6 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 0 190 2 0 {name=l7 sig_type=std_logic lab=pg}
-T {gate filter of J1 and the replicas: ~100 kohm with CF1 2 pF, corner 0.8 MHz (DR-10)} 160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CF1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 290 2 0 {name=l8 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 0 350 2 0 {name=l9 sig_type=std_logic lab=vdd}
-T {gate filter cap, 2 pF to vdd so the gate follows supply noise with the sources} 160 300 0 0 0.2 0.2 {}
+T {gate filter of J1 and the replicas: ~100 kohm with CF1 2 pF, corner 0.8 MHz (DR-10); drawn as two 49 um segments in one guard ring} 160 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=CF1 W=592 L=0.5 nf=37 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 290 2 0 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 350 2 0 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l1006 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 20 320 2 0 {name=l1007 sig_type=std_logic lab=vdd}
+T {CF1, J1's gate filter cap to the rail as a MOS cap (pfet_01v8_lvt, gate pg, source, drain and n-well on vdd, inverted at Vsg 0.59-0.88 V): ~2 pF, 1.83-2.07 pF over the corners, with RF1 the 0.8 MHz corner (DR-10). pg is J1's gate at RF (X's swing enters through J1's Cgd), so L 0.5: about 10 ohm in series (channel, both gate bars, contacts) where L 1 had 22 ohm and cost 0.35 dB of gain at tt; 37 fingers of 16 um fill the right column} 160 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MJ1 W=408 L=1 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,11 +59,16 @@ C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=RF2 W=0.35 L=98 model=res_high_
 C {devices/lab_pin.sym} -20 960 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 930 2 0 {name=l23 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 0 990 2 0 {name=l24 sig_type=std_logic lab=n2f}
-T {J2 gate filter ~100 kohm with CF2: J2 noise enters lx directly (DR-10)} 160 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=CF2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1090 2 0 {name=l25 sig_type=std_logic lab=n2f}
-C {devices/lab_pin.sym} 0 1150 2 0 {name=l26 sig_type=std_logic lab=vss}
-T {J2 gate filter cap 2 pF to vss, where J2 source is} 160 1100 0 0 0.2 0.2 {}
+T {J2 gate filter ~100 kohm with CF2: J2 noise enters lx directly (DR-10); drawn as two 49 um segments in one guard ring} 160 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=CF2 W=127.4 L=2 nf=13 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1090 2 0 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1150 2 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 1120 0 0 {name=l1008 sig_type=std_logic lab=n2f}
+C {devices/lab_pin.sym} 20 1120 2 0 {name=l1009 sig_type=std_logic lab=vss}
+T {CF2, J2's gate filter cap as a MOS cap (nfet_01v8, gate n2f at 1.0-1.25 V, source, drain and body on vss): ~2 pF, 1.98-1.99 pF over the corners, with RF2 the 0.8 MHz corner (DR-10); n2f carries no RF, so L 2 (about 15 ohm in series) for the least area; 13 fingers of 9.8 um fill the right column} 160 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MJ2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -86,10 +96,15 @@ C {devices/lab_pin.sym} 20 1630 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l37 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 20 1600 2 0 {name=l38 sig_type=std_logic lab=vss}
 T {M3 gate bias: a weak diode, so vc tracks the code and node a sits 0.35-0.6 V} 160 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=CVC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1730 2 0 {name=l39 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 0 1790 2 0 {name=l40 sig_type=std_logic lab=vss}
-T {M3 gate decoupling 2 pF: the cascode gate is AC ground} 160 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=CVC W=238.05 L=1 nf=23 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1730 2 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1790 2 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l1010 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 20 1760 2 0 {name=l1011 sig_type=std_logic lab=vss}
+T {CVC, M3's gate decoupling as a MOS cap (nfet_01v8, gate vc at 1.16-1.51 V, source, drain and body on vss): ~1.9 pF over the corners, the cascode's gate AC ground; L 1 with both gate bars fed keeps its series resistance about 7 ohm against 87 ohm of reactance at 915 MHz; 23 fingers of 10.35 um fill the right column} 160 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M1 W=300 L=0.15 nf=60 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
