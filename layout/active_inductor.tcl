@@ -30,7 +30,7 @@ set S(MVC)  {w 0.5 l 2    nf 1  type nfet_01v8}
 # MOS capacitors (source, drain and body on one net)
 set S(CF1)  {w 592    l 0.5 nf 37 type pfet_01v8_lvt}
 set S(CF2)  {w 127.4  l 2 nf 13 type nfet_01v8}
-set S(CVC)  {w 238.05 l 1 nf 23 type nfet_01v8}
+set S(CVC)  {w 207    l 1 nf 23 type nfet_01v8}
 # cap_mim_m3_1 W L (um)
 set C(CT)  {12 12}
 set C(CC)  {30 30}

@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 20 1090 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1150 2 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l1008 sig_type=std_logic lab=n2f}
 C {devices/lab_pin.sym} 20 1120 2 0 {name=l1009 sig_type=std_logic lab=vss}
-T {CF2, J2's gate filter cap as a MOS cap (nfet_01v8, gate n2f at 1.0-1.25 V, source, drain and body on vss): ~2 pF, 1.98-1.99 pF over the corners, with RF2 the 0.8 MHz corner (DR-10); n2f carries no RF, so L 2 (about 15 ohm in series) for the least area; 13 fingers of 9.8 um fill the right column} 160 1100 0 0 0.2 0.2 {}
+T {CF2, J2's gate filter cap as a MOS cap (nfet_01v8, gate n2f at 1.0-1.25 V, source, drain and body on vss): ~2 pF, 1.98-1.99 pF over the corners, with RF2 the 0.8 MHz corner (DR-10); n2f carries no RF, so L 2 (about 18 ohm in series) for the least area; 13 fingers of 9.8 um fill the right column} 160 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MJ2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 20 1630 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l37 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 20 1600 2 0 {name=l38 sig_type=std_logic lab=vss}
 T {M3 gate bias: a weak diode, so vc tracks the code and node a sits 0.35-0.6 V} 160 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=CVC W=238.05 L=1 nf=23 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=CVC W=207 L=1 nf=23 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 20 1730 2 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1790 2 0 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l1010 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 20 1760 2 0 {name=l1011 sig_type=std_logic lab=vss}
-T {CVC, M3's gate decoupling as a MOS cap (nfet_01v8, gate vc at 1.16-1.51 V, source, drain and body on vss): ~1.9 pF over the corners, the cascode's gate AC ground; L 1 with both gate bars fed keeps its series resistance about 7 ohm against 87 ohm of reactance at 915 MHz; 23 fingers of 10.35 um fill the right column} 160 1740 0 0 0.2 0.2 {}
+T {CVC, M3's gate decoupling as a MOS cap (nfet_01v8, gate vc at 1.16-1.51 V, source, drain and body on vss): 1.67 pF, flat over the corners. vc's small RF swing (X's, through M3's Cgd) is part of the damping at code 63: with 1.92 pF (23 x 10.35 um) the ring at ff_cold decayed in 9.6 ns (limit 10; the 31 x 31 MIM, 1.72 pF there, 7.9 ns), with 1.67 pF 8.7 ns, for 137 against 133 MHz of bandwidth at ss_hot; L 1 with both gate bars fed keeps about 7 ohm in series against 104 ohm of reactance at 915 MHz; 23 fingers of 9 um fill the right column} 160 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M1 W=300 L=0.15 nf=60 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
