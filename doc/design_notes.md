@@ -468,13 +468,14 @@ five runs into one column group.
 - Side decks run outside signoff (ngspice without signoff's .spiceinit, which sets ngbehavior=hsa) move the resonance at code 7 from 919.8 to 914.7 MHz (schematic, tt): the supply side decks above were run that way, so their figures are comparisons among themselves; the pads bench's are the row's.
 - J1's n-well on its own filtered node (R5-3) is not free: the well swings about Cj / C_well of X's swing (107 fF against the 10 pF CWJ1, about 1 %), and J1's body effect turns that into a current into X, a conductance of the order of G_X itself. At ss_hot, schematic, code 23: gain 27.4 dB and bandwidth 82 MHz with the well on vdd, 25.9 dB and 99 MHz with it on the filtered node (every other filter shorted). With the well on the inductor's rail instead (no body effect from the rail, but its current joins the rail): 156 MHz at 40 ohm, 123 MHz at 20 ohm (extracted, ss_hot). Kept on its own node: it takes 293 mA/V of v(rf_in) off the supply for about 1.5 dB at ss_hot.
 - The inductor's rail resistor against X's room (extracted core, ss_hot, trim bench): rail at about 0 / 20 / 40 ohm gave gain 23.6 / 22.6 / 21.2 dB and bandwidth 111 / 124 / 147 MHz (the tree before these filters: 24.8 dB, 98 MHz, code 45). Kept at 20 ohm so that the bandwidth stays inside the budget (50-130 MHz) and the locked row (150 MHz) keeps its margin; the supply row stays missed (signoff/pending).
-- Proposal (not built) for the DC-node filter capacitors as MOS (side decks of the drawn-inductor work, each device at its node's DC level from a transient of the core at its trimmed code): CF1 (pg to the rail) as pfet_01v8_lvt, 38 fingers of 8.5 um, L 1 um, 1.93 pF at tt (5.5-6.3 fF/um^2 over the corners; pfet_01v8 gives only 2.6 fF/um^2 at that bias), about 560 um^2, sharing the mirror row's well; CF2 (n2f to vss) as nfet_01v8 15 x 8.5 um, L 2 um, 1.98 pF, about 360 um^2; CVC (vc to vss) nfet_01v8 28 x 8.5 um, L 1 um, 1.92 pF, about 375 um^2. About 1,300 um^2 against 3,100 um^2 of MIM (58 % less device area); the cell shrinks about 5 % with CVC alone and about a third with the left column gone and RF1/RF2 folded. Estimated series resistance (on-resistance over 12, not simulated: the kit's models carry none) about 20 ohm for CF1 against its 90 ohm at 915 MHz: its effect on J1's gate at RF needs a bench with an explicit resistor. An LVS fault with a wrong gate net on such a capacitor should be planted, since netgen may drop devices whose source and drain are tied.
+- Proposal (built since, with the changes below) for the DC-node filter capacitors as MOS (side decks of the drawn-inductor work, each device at its node's DC level from a transient of the core at its trimmed code): CF1 (pg to the rail) as pfet_01v8_lvt, 38 fingers of 8.5 um, L 1 um, 1.93 pF at tt (5.5-6.3 fF/um^2 over the corners; pfet_01v8 gives only 2.6 fF/um^2 at that bias), about 560 um^2, sharing the mirror row's well; CF2 (n2f to vss) as nfet_01v8 15 x 8.5 um, L 2 um, 1.98 pF, about 360 um^2; CVC (vc to vss) nfet_01v8 28 x 8.5 um, L 1 um, 1.92 pF, about 375 um^2. About 1,300 um^2 against 3,100 um^2 of MIM (58 % less device area); the cell shrinks about 5 % with CVC alone and about a third with the left column gone and RF1/RF2 folded. Estimated series resistance (on-resistance over 12, not simulated: the kit's models carry none) about 20 ohm for CF1 against its 90 ohm at 915 MHz: its effect on J1's gate at RF needs a bench with an explicit resistor. An LVS fault with a wrong gate net on such a capacitor should be planted, since netgen may drop devices whose source and drain are tied.
 - source_stability_tau, the lever (R4-5): the lag that RTAU sets with M2's gate capacitance C_g goes about as w RTAU C_g / (1 + (w RTAU CPT)^2), so a larger CPT takes more of it away at code 63 (1.3-1.7 GHz) than at the trimmed codes near 915 MHz, where a smaller RTAU takes it away about evenly. Attempt 1 (stability bench at ff_cold and trim bench at ss_hot, extracted core, each alone, with the cascode divider below): CPT 14 -> 17 um: tau 12.5 -> 9.34 ns (code 63, rf_in open, about 1.56 GHz; 8.6 ns shorted); ss_hot bandwidth 122.5 -> 128.5 MHz, gain at 915 MHz 23.2 -> 22.8 dB, code 46 -> 47. Attempt 2 (kept): CPT 19 um: tau 7.91 ns at ff_cold; ss_hot bandwidth 131.0 MHz, gain 22.6 dB, code 47. CPT 20 um does not fit the tau row (the layout's plan stops it: 'CPT reaches out of the core'). The cascode divider alone left tau at 12.5 ns.
 - cg_margin at ss_hot, 64.9 mV (cg bench, extracted core; budget 100 mV): the CG's drain (0.42 V) sits under the cascode's gate by one Vgs, and the divider put that gate at 0.65 vdd, 1.11 V at ss_hot's 1.71 V, while the cascode itself kept 485 mV over its Vdsat. Attempt 1 (kept): the divider's top RCT 36 -> 28 um (about 29 kohm), the gate at 0.70 vdd: cg_margin 142 mV at ss_hot and 270 mV at tt (was 188), the cascode's own margin about 0.4 V at ss_hot; the CG's output resistance with the cascode 68 -> 109 kohm at ss_hot. ss_hot's bandwidth 124.0 -> 122.5 MHz and gain 22.6 -> 23.2 dB (trim bench, extracted core).
 - CI's time: signoff's run of signoff/sontank.toml took about 45 minutes (2,726 s beside other work). Cause: the trim bench swept all 64 codes (64 resonances, about 10,600 AC points) in each of its 155 runs (30 mismatch samples and the nominal part at five corners), about 50 s a run against 9 s for the procedure, the trimmed response and codes 0, 32 and 63. Fix: the 64-code sweep is a bench of its own (benches/sweep.sp, row trim_best_code) on the nominal part at each corner; `make sweep-mismatch` runs it over the 30 samples at tt for the error budget's code steps. Every figure of the trim bench is unchanged at tt (code 25, 914.97 MHz, 28.96 dB, 72.3 MHz, 620.36 / 989.29 / 1282.3 MHz).
 - The planted fault with trim bits 2 and 3 crossed escaped (clean-clone .ci/run after the CPT and divider changes): the procedure on the faulted transistors stopped at code 28 (939.4 MHz), where bits 2 and 3 are equal, so the model and the transistors agreed at every compared code (0, 28, 32, 63; worst 1.04 %). Cause: model_agreement compared the codes that the procedure and the extraction happen to use, and none had exactly one of the two bits set. Fix: the model bench compares each bit alone as well (codes 1, 2, 4, 8, 16): the faulted tree reads 7.55 % at code 8 and fails the row; the tree itself 1.04 % (code 0; codes 1-16 within 0.91 %), model bench at tt, extracted core.
 - The DC-node filter capacitors as MOS (built): CF1 pfet_01v8_lvt 37 x 16 um, L 0.5 (gate pg, source, drain and n-well on the inductor's rail, as the MIM was); CF2 nfet_01v8 13 x 9.8 um, L 2 (n2f to vss); CVC nfet_01v8 23 x 9 um, L 1 (vc to vss). Capacitance at each node's DC level from a transient of the amplifier at its trimmed code (side decks, extracted core), tt / ss_hot / ss_cold / ff_hot / ff_cold: CF1 1.99 / 2.04 / 1.83 / 2.07 / 1.92 pF (Vsg 0.73 / 0.77 / 0.88 / 0.59 / 0.70 V), CF2 1.98 / 1.99 / 1.99 / 1.98 / 1.99 pF, CVC 1.67 pF at every corner, against 1.94 / 2.18 / 2.18 / 1.72 / 1.72 pF for the 31 x 31 um MIM. With RF1 and RF2 (98 / 112 / 105 / 90 / 84 kohm) the gate filters' corners are 0.81 / 0.69 / 0.83 / 0.86 / 0.98 MHz (CF1) and 0.81 / 0.71 / 0.76 / 0.89 / 0.95 MHz (CF2), against 0.83 / 0.65 / 0.69 / 1.03 / 1.10 MHz with the MIMs (DR-10). The drawing: the left capacitor column is gone, the MOS capacitors stand above CC in the right column (CF1's ring level with the mirror row's), RF1 and RF2 are each two 49 um segments in one guard ring (LVS merges them into the schematic's L 98). Active inductor 9,721 -> 7,452 um^2 (72.3 x 103.0 um), with the trim DAC 12,363 um^2 against the 13,000 budget; signoff run signoff/core.toml: SIGNOFF PASS, and netgen's report lists the three capacitors as devices of their own on both sides.
-- CF1 at L 1 (38 x 8.5 um as proposed, or 23 x 14 um): its series resistance, which the kit's models leave out, is about 22 ohm (channel Ron 238 ohm at its bias over 12, gate poly fed from both bars, contacts) against 88 ohm of reactance at 915 MHz. Side deck (trim bench's deck, extracted core, tt, an explicit resistor in series with CF1's fingers): 22 ohm took g915 from 28.52 to 28.17 dB and widened the band from 77.1 to 80.5 MHz (50 ohm: 27.66 dB, 85.7 MHz). Cause: pg is J1's gate at RF; X's swing comes in through J1's Cgd, and what CF1 does not hold becomes J1 current into X, a loss. Fix: L 0.5, 37 fingers of 16 um (Ron 58 ohm): about 10 ohm (channel 5, poly 3.5, contacts 2). On the final layout (side decks, extracted core), 10 ohm on CF1 gives 28.21 dB and 80.0 MHz at tt (28.36 and 78.5 without), and with CVC's estimate (7 ohm, L 1, both gate bars fed) as well 28.37 dB, 78.5 MHz, f0 914.6 MHz at code 26; at ss_hot 22.22 dB, 136.8 MHz; noise 6.174 dB at tt (6.173 without); the ff_cold decay 8.60 ns (8.64 without). CF2's (about 18 ohm at L 2) sits on a node that carries no RF.
+- CF1 at L 1 (38 x 8.5 um as proposed, or 23 x 14 um): its series resistance, which the kit's models leave out, is about 22 ohm (channel Ron 238 ohm at its bias over 12, gate poly fed from both bars, contacts) against 88 ohm of reactance at 915 MHz. Side deck (trim bench's deck, extracted core, tt, an explicit resistor in series with CF1's fingers): 22 ohm took g915 from 28.52 to 28.17 dB and widened the band from 77.1 to 80.5 MHz (50 ohm: 27.66 dB, 85.7 MHz). Cause: pg is J1's gate at RF; X's swing comes in through J1's Cgd, and what CF1 does not hold becomes J1 current into X, a loss. Fix: L 0.5, 37 fingers of 16 um (Ron 58 ohm): about 10 ohm (channel 5, poly 3.5, contacts 2). These series resistances are estimates: the channel's from the model's Ron at the bias, the gate poly's (about 48 ohm/sq) and the contacts' (about 152 ohm each) are typical figures not checked against the kit's documents. On the final layout (side decks, extracted core), 10 ohm on CF1 gives 28.21 dB and 80.0 MHz at tt (28.36 and 78.5 without), and with CVC's estimate (7 ohm, L 1, both gate bars fed) as well 28.37 dB, 78.5 MHz, f0 914.6 MHz at code 26; at ss_hot 22.22 dB, 136.8 MHz; noise 6.174 dB at tt (6.173 without); the ff_cold decay 8.60 ns (8.64 without). CF2's (about 18 ohm at L 2) sits on a node that carries no RF.
 - First redraw, DRC (signoff run signoff/core.toml): capm.2b, CT's bottom plate 1.03 um above the via pad of RF2's guard-ring tap on the vss rail (the folded resistors' terminals now at their right ends, under CT); met3.2, CF1's pg verticals within 0.3 um of RF1's terminal verticals at the top tracks; capm.11, CC's capm 1.0 um from the lx vertical once the 31 um CVC no longer set the right column's offset. Fix: RF2's ring tapped at its left end, CF1's gate taps kept 1.2 um from RF1's verticals, the right column's offset keeps CC 1.34 um from the lx vertical.
 - CVC at 1.92 pF (23 x 10.35 um): the decay at code 63, ff_cold, rf_in open (stability bench, extracted core) rose from 7.91 to 9.59 ns (limit 10). Cause: X's swing reaches vc through M3's Cgd and pg through J1's Cgd, and the current each returns is a loss at X that falls as the capacitor grows; the MIMs had 1.72 pF at ff (cap_low), the MOS capacitors about 1.92 pF there. Each MOS capacitor put back as a 31 x 31 um MIM in the extracted netlist (side decks): CVC alone 8.74 ns, CF1 alone 8.51 ns, all three 7.84 ns. CF1 and CF2 are held by DR-10; CVC only needs to be an AC ground: 17 fingers (1.42 pF) gave 7.70 ns at ff_cold and 22.09 dB, 138.9 MHz at ss_hot, 20 fingers (1.67 pF) 8.65 ns and 22.21 dB, 137.1 MHz, 23 fingers 9.59 ns and 22.46 dB, 133.2 MHz (trim bench at ss_hot, extracted core; codes 48, 48, 47). Kept: 1.67 pF, drawn as 23 fingers of 9 um.
 - Figures of the final layout (signoff sim, one bench a corner, the core extracted), against the tree before it: trim tt code 26 / 26, f0 918.13 -> 915.85 MHz (the drawn caps moved the resonance at code 26 by -0.25 %; the trim absorbs it), g915 28.52 -> 28.36 dB, bandwidth 77.0 -> 78.5 MHz, codes 0 / 32 / 63 at 615.1 / 981.2 / 1272.9 -> 614.0 / 978.7 / 1269.1 MHz; trim ss_hot code 47 -> 48, g915 22.63 -> 22.21 dB, bandwidth 131.0 -> 137.1 MHz; noise tt 6.18 -> 6.17 dB; pads tt supply_swing 0.126 -> 0.116 (missed before and after), s11 -24.3 -> -24.1 dB; ai tt headroom at code 63 195.9 mV both, L at the trimmed code 29.6 -> 29.7 nH; ai ss_cold headroom at code 63 81.5 mV both; stability tt tau 5.20 -> 5.08 ns, ff_cold 7.91 -> 8.64 ns (Re Z_in at least 19.8 / 20.0 ohm, unchanged); cg tt margin 270 mV both; hold tt trim_hold 5.28 -> 5.54 % (missed before and after); wake tt 2.5 us both; powerup tt 0.012 -> 0.007 dB; step tt ring ratio 0.0017 both; trim tt over 30 mismatch samples: resonance_mismatch 0.614 -> 0.611 %, untrimmed_spread 3.90 -> 4.03 %, codes 18-32 -> 20-35.
+- The bandwidth at ss_hot is past the architecture's budget (50-130 MHz), still inside the locked row (30-150 MHz): 124.0 MHz before these changes, 131.0 with CPT 19 x 19 um, 137.1 with the MOS filter capacitors (trim bench at ss_hot, extracted core). Cause: both take loss back from the tank's negative conductance (the lag at the trimmed codes; X's swing returned through M3's and J1's Cgd). Not mended: the budget trades against source_stability_tau at ff_cold (8.64 ns, limit 10), which CPT 17 x 17 um would leave at about 10 ns with the MOS capacitors; Q_L and the bandwidth are the gain steps' lever (R4-9), next.
