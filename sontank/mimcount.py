@@ -117,7 +117,10 @@ def magic_script(sizes, cell):
 
 
 def count_per_mim(sizes, folder, magic_cmd):
-    """{(w, l): count in F}: Magic extracts each size alone in folder."""
+    """{(w, l): count in F}: Magic extracts each size alone in folder (a
+    relative folder is taken from the current directory: Magic runs inside
+    it)."""
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     sizes = sorted(set(sizes))
     script = os.path.join(folder, "mim_alone.tcl")

@@ -113,3 +113,13 @@ def test_magic_counts_a_lone_mim(tmp_path):
                               ["magic", "-dnull", "-noconsole", "-rcfile", rc])
     assert counts[(30.0, 30.0)] == pytest.approx(78.99e-15, rel=0.01)
     assert counts[(12.0, 12.0)] < counts[(30.0, 30.0)] / 4
+
+
+def test_magic_counts_in_a_relative_folder(tmp_path, monkeypatch):
+    # make mim-count passes a folder relative to the project's root, and
+    # Magic runs inside that folder: the script must still be found
+    monkeypatch.chdir(tmp_path)
+    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    counts = mc.count_per_mim([(12.0, 12.0)], os.path.join("run", "mim_alone"),
+                              ["magic", "-dnull", "-noconsole", "-rcfile", rc])
+    assert counts[(12.0, 12.0)] == pytest.approx(13.41e-15, rel=0.02)

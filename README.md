@@ -58,14 +58,14 @@ M2's drain 1,200 each), against 61,000 um^2 before these filters.
 
 ## Results
 
-Verdict of the last whole runs (2026-12-24, a clean clone of this tree with
-an empty HOME, `bash .ci/run`): `signoff run signoff/sontank.toml -j 8`
-ends `SIGNOFF OPEN` (20 of 27 rows met; missed and listed in
-signoff/pending: trim_level_detune, input_p1db, trim_hold,
-trim_hold_mismatch, supply_swing, source_stability_tau, cg_margin; the
-stretch row iip3 is printed as missed and gates nothing; the three planted
-circuit faults caught), and `signoff run signoff/core.toml` ends `SIGNOFF
-PASS`. Not signed off: only `SIGNOFF PASS` is.
+Verdict of the last whole runs (2026-12-25, a clean clone of 9588add with
+an empty HOME, `bash .ci/run`, 1,064 s in all on 8 cores):
+`signoff run signoff/sontank.toml -j 8` ends `SIGNOFF OPEN` (23 of 28 rows
+met; missed and listed in signoff/pending: trim_level_detune, input_p1db,
+trim_hold, trim_hold_mismatch, supply_swing; the stretch row iip3 is
+printed as missed and gates nothing; the three planted circuit faults
+caught), and `signoff run signoff/core.toml` ends `SIGNOFF PASS` (both
+planted layout faults caught). Not signed off: only `SIGNOFF PASS` is.
 
 Extracted: that run, the active inductor and trim DAC from their layouts
 (signoff's Magic extraction, capacitance only), the other blocks schematic,
@@ -80,35 +80,37 @@ every row at every corner from the runs named there.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| resonance after trim, % (code) | <= 1.5 | 0.003 (25) / 0.75 (7) | 0.29 (46) / 0.07 (23) | 0.45 (41) / 0.08 (21) | 0.63 (13) / 6.16 (0) | 0.42 (10) / no trim | met extracted; the schematic's code 0 is above 915 MHz at ff |
-| trim range, code 0 / 63, MHz | <= 750 / >= 1080 | 620 / 1282 | | | | | met extracted (tt row) |
-| tuned gain at 915 MHz, dB | >= 10 | 29.0 / 29.8 | 22.6 / 25.9 | 24.2 / 26.6 | 27.0 / 24.9 | 27.8 / - | met |
-| -3 dB bandwidth, MHz | 30-150 | 72.3 | 124.0 | 113.7 | 104.9 | 99.3 | met extracted |
-| noise figure at 915 MHz, dB | <= 8 | 6.21 / 6.16 | 7.57 / 7.52 | 5.47 / 5.45 | 6.60 / 6.80 | 4.75 / - | met |
-| S11 863-928 MHz, de-embedded, dB | <= -10 | -22.9 | -18.0 | -20.4 | -24.8 | -22.7 | met extracted |
-| ring ratio after a step (codes 0, trimmed, 63) | <= 0.05 | 0.0017 | 0.0019 | 0.0033 | 0.0008 | 0.0012 | met extracted |
-| start-up current, uA | >= 5 | 20.1 | 20.1 | 14.5 | 27.0 | 19.7 | met |
-| supply power, mW | <= 11 | 7.45 | | | | | met extracted (tt row) |
-| model agreement, % | <= 2 (tt) | 1.04 | 1.97 | 1.16 | 1.54 | 0.91 | model, parameters from the extracted core |
+| resonance after trim, % (code) | <= 1.5 | 0.09 (26) / 0.71 (8) | 0.27 (48) / 0.34 (23) | 0.45 (42) / 0.18 (21) | 0.52 (13) / 5.98 (0) | 0.68 (10) / no trim | met extracted; the schematic's code 0 is above 915 MHz at ff |
+| trim range, code 0 / 63, MHz | <= 750 / >= 1080 | 614 / 1269 | | | | | met extracted (tt row) |
+| own: procedure's code against the best of 64 | 0 | 0 | 0 | 0 | 0 | 0 | met extracted (sweep bench) |
+| tuned gain at 915 MHz, dB | >= 10 | 28.4 / 29.5 | 22.2 / 25.9 | 23.5 / 26.1 | 26.9 / 25.2 | 27.6 / - | met |
+| -3 dB bandwidth, MHz | 30-150 | 78.5 | 137.1 | 126.1 | 106.9 | 102.3 | met extracted (ss_hot past the architecture's 130 MHz budget) |
+| noise figure at 915 MHz, dB | <= 8 | 6.17 / 6.17 | 7.46 / 7.39 | 5.43 / 5.40 | 6.52 / 6.76 | 4.69 / - | met |
+| S11 863-928 MHz, de-embedded, dB | <= -10 | -24.1 | -20.1 | -21.3 | -23.9 | -22.6 | met extracted |
+| ring ratio after a step (codes 0, trimmed, 63) | <= 0.05 | 0.0016 | 0.0020 | 0.0034 | 0.0008 | 0.0012 | met extracted |
+| start-up current, uA | >= 5 | 20.0 | 20.1 | 14.5 | 27.0 | 19.7 | met |
+| supply power, mW | <= 11 | 7.48 | | | | | met extracted (tt row) |
+| model agreement, % | <= 2 (tt) | 1.06 | 2.01 | 1.21 | 1.57 | 0.92 | model, parameters from the extracted core |
 | own: headroom on X at code 63, mV | >= 50 | 196 | 102 | 81 | 297 | 283 | met extracted |
 | own: off current (en low), uA | <= 1 (tt) | 0.016 | 0.032 | 0.008 | 0.88 | 0.013 | met (tt row); the other corners from `signoff sim ... enable --corner C` |
-| own: wake time (en rising), us | <= 5 | 2.5 | 2.5 | 2.5 | 2.0 | 2.0 | met extracted |
-| own: power-up, gain against AC, dB | <= 1 | 0.020 | 0.016 | 0.025 | 0.021 | 0.012 | met extracted |
-| own: supply gain change (wires on vdd and vss), dB | <= 0.5 | 0.14 | 0.02 | 0.005 | 0.04 | 0.08 | met extracted |
-| own: supply swing v(vdd)-v(vss) / v(rf_in) | <= 0.05 | 0.123 | 0.049 | 0.049 | 0.113 | 0.120 | missed extracted (signoff/pending) |
-| own: least Re(Z_in) 10 MHz-10 GHz, ohm | >= 0 | 19.6 | 18.6 | 18.4 | 20.5 | 19.9 | met extracted |
-| own: slowest decay, rf_in open or shorted, ns | <= 10 | 6.4 | 3.5 | 3.3 | 3.2 | 12.5 | missed at ff_cold (signoff/pending) |
-| own: CG Vds - Vdsat, mV | >= 100 | 188 | 65 | 148 | 220 | 319 | missed at ss_hot (signoff/pending) |
-| own: one code over temperature and supply, % | <= 1.5 | 5.57 (-2.30 / +4.01 / -5.57 / -0.92) | | | | | missed (signoff/pending) |
-| own: resonance shift at -70 dBm, % | +-0.5 | -1.38 (-0.19 at -80 dBm) | | | | | missed (signoff/pending) |
-| own: input P1dB, dBm | >= -40 | -69.9 | | | | | missed (signoff/pending) |
+| own: wake time (en rising), us | <= 5 | 2.5 | 3.5 | 2.5 | 2.0 | 2.0 | met extracted |
+| own: power-up, gain against AC, dB | <= 1 | 0.007 | 0.002 | 0.021 | 0.031 | 0.043 | met extracted |
+| own: supply gain change (wires on vdd and vss), dB | <= 0.5 | 0.11 | 0.03 | 0.01 | 0.06 | 0.09 | met extracted |
+| own: supply swing v(vdd)-v(vss) / v(rf_in) | <= 0.05 | 0.116 | 0.056 | 0.048 | 0.091 | 0.094 | missed extracted (signoff/pending) |
+| own: least Re(Z_in) 10 MHz-10 GHz, ohm | >= 0 | 19.8 | 18.7 | 18.5 | 20.6 | 20.0 | met extracted |
+| own: slowest decay, rf_in open or shorted, ns | <= 10 | 5.1 | 3.3 | 3.0 | 3.2 | 8.6 | met extracted |
+| own: CG Vds - Vdsat, mV | >= 100 | 270 | 142 | 226 | 306 | 406 | met extracted |
+| own: one code over temperature and supply, % | <= 1.5 | 5.54 (-2.12 / +4.17 / -5.54 / -0.90) | | | | | missed (signoff/pending) |
+| own: resonance shift at -70 dBm, % | +-0.5 | -1.28 (-0.16 at -80 dBm) | | | | | missed (signoff/pending) |
+| own: input P1dB, dBm | >= -40 | -69.1 | | | | | missed (signoff/pending) |
 
 The schematic's resonance at a code is 21.6 % above the extracted one
 (doc/error_budget.md): the drawn X carries 98 fF that the schematic has no
 estimate of, and the design is centred on the extracted core. The core
 (signoff/core.toml) passes DRC in Magic and KLayout and LVS in netgen:
-active inductor 9701 um^2, trim DAC 4911 um^2, 14612 um^2 together against
-the architecture's 0.02 mm^2 (doc/plots/layout_active_inductor.png,
+active inductor 7452 um^2 (its DC-node filter capacitors CF1, CF2 and CVC
+drawn as MOS capacitors), trim DAC 4911 um^2, 12,363 um^2 together against
+the architecture's 13,000 um^2 for the core (doc/plots/layout_active_inductor.png,
 layout_trim_dac.png).
 
 signoff/pending is the printed list of what is not met or not built yet.
@@ -143,6 +145,9 @@ project, rebuilds and reruns; the row it names must then fail.
 - tests/faults/dac_trim1_on_trim0.patch (layout, signoff/core.toml): a
   slip in the layout's bit-to-line map sends trim1's switch gates to the
   trim0 track; LVS of trim_dac fails.
+- tests/faults/ai_cvc_gate_on_n2.patch (layout, signoff/core.toml): the
+  gate of CVC, the MOS capacitor on the cascode's gate vc, drawn up to the
+  n2 track; vc and n2 are DC nodes, and LVS of active_inductor fails.
 
 ## The trim procedure (datasheet)
 
@@ -153,7 +158,7 @@ window's edge is no resonance) at codes 16 and 48, fit f0 = a (40 + code)^p,
 predict the code, step by one code while the error falls, clamp to 0..63 and
 print an end-of-range miss. Measure the resonance with an input of -80 dBm
 or less: the tank detunes with level (benches/level.sp at tt, extracted
-core: -0.19 % of resonance at -80 dBm and -1.38 % at -70 dBm against
+core: -0.16 % of resonance at -80 dBm and -1.28 % at -70 dBm against
 -100 dBm, in the run above). doc/datasheet.md gives the procedure step by step, with its
 verification and what to do at an end-of-range miss.
 
@@ -188,7 +193,10 @@ signoff/core.toml. Outside CI: `make linearity` (the model bench and the
 level bench at tt, written into doc/linearity.md), `make plots`,
 `make datasheet-runs` and `make datasheet-table` (the datasheet's curves and
 figure table, doc/datasheet.md), `make layout-plots` (the layout PNGs), and
-the crossings/ configurations (doc/crossings.md, doc/error_budget.md).
+the crossings/ configurations (doc/crossings.md, doc/error_budget.md),
+`make sweep-mismatch` (the sweep bench, f0 at all 64 codes, over the 30
+mismatch samples at tt; CI runs it on the nominal part at each corner) and
+`make mim-count` (Magic's second count of each MIM, signoff/pending).
 `make` builds the netlists and the model and runs the trim bench at tt.
 
 ## Layout of the repository

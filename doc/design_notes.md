@@ -479,3 +479,4 @@ five runs into one column group.
 - CVC at 1.92 pF (23 x 10.35 um): the decay at code 63, ff_cold, rf_in open (stability bench, extracted core) rose from 7.91 to 9.59 ns (limit 10). Cause: X's swing reaches vc through M3's Cgd and pg through J1's Cgd, and the current each returns is a loss at X that falls as the capacitor grows; the MIMs had 1.72 pF at ff (cap_low), the MOS capacitors about 1.92 pF there. Each MOS capacitor put back as a 31 x 31 um MIM in the extracted netlist (side decks): CVC alone 8.74 ns, CF1 alone 8.51 ns, all three 7.84 ns. CF1 and CF2 are held by DR-10; CVC only needs to be an AC ground: 17 fingers (1.42 pF) gave 7.70 ns at ff_cold and 22.09 dB, 138.9 MHz at ss_hot, 20 fingers (1.67 pF) 8.65 ns and 22.21 dB, 137.1 MHz, 23 fingers 9.59 ns and 22.46 dB, 133.2 MHz (trim bench at ss_hot, extracted core; codes 48, 48, 47). Kept: 1.67 pF, drawn as 23 fingers of 9 um.
 - Figures of the final layout (signoff sim, one bench a corner, the core extracted), against the tree before it: trim tt code 26 / 26, f0 918.13 -> 915.85 MHz (the drawn caps moved the resonance at code 26 by -0.25 %; the trim absorbs it), g915 28.52 -> 28.36 dB, bandwidth 77.0 -> 78.5 MHz, codes 0 / 32 / 63 at 615.1 / 981.2 / 1272.9 -> 614.0 / 978.7 / 1269.1 MHz; trim ss_hot code 47 -> 48, g915 22.63 -> 22.21 dB, bandwidth 131.0 -> 137.1 MHz; noise tt 6.18 -> 6.17 dB; pads tt supply_swing 0.126 -> 0.116 (missed before and after), s11 -24.3 -> -24.1 dB; ai tt headroom at code 63 195.9 mV both, L at the trimmed code 29.6 -> 29.7 nH; ai ss_cold headroom at code 63 81.5 mV both; stability tt tau 5.20 -> 5.08 ns, ff_cold 7.91 -> 8.64 ns (Re Z_in at least 19.8 / 20.0 ohm, unchanged); cg tt margin 270 mV both; hold tt trim_hold 5.28 -> 5.54 % (missed before and after); wake tt 2.5 us both; powerup tt 0.012 -> 0.007 dB; step tt ring ratio 0.0017 both; trim tt over 30 mismatch samples: resonance_mismatch 0.614 -> 0.611 %, untrimmed_spread 3.90 -> 4.03 %, codes 18-32 -> 20-35.
 - The bandwidth at ss_hot is past the architecture's budget (50-130 MHz), still inside the locked row (30-150 MHz): 124.0 MHz before these changes, 131.0 with CPT 19 x 19 um, 137.1 with the MOS filter capacitors (trim bench at ss_hot, extracted core). Cause: both take loss back from the tank's negative conductance (the lag at the trimmed codes; X's swing returned through M3's and J1's Cgd). Not mended: the budget trades against source_stability_tau at ff_cold (8.64 ns, limit 10), which CPT 17 x 17 um would leave at about 10 ns with the MOS capacitors; Q_L and the bandwidth are the gain steps' lever (R4-9), next.
+- make mim-count failed with "Magic extracted no lone MIM": the make target passes a run folder relative to the project's root, and sontank/mimcount.py ran Magic inside that folder with the script's path still relative, so Magic found no script. Fix: the folder is made absolute first (tests/test_mimcount.py, a relative-folder case, which failed before the fix). Result on 9588add: f0 at code 26, tt 915.845 -> 916.18 MHz (+0.037 %) with the counts of C_T, CPT and Cc taken off.

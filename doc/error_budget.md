@@ -5,6 +5,34 @@ their sum, and the trim range and step that the spread asks of the DAC,
 against the DAC as built. It measures what the first cut in architecture.md
 ("Frequency error budget" paragraph, DR-7) estimated.
 
+## Status of these figures
+
+The tables below come from runs of an earlier tree (the second circuit
+with the drawn core, before the product circuit's supply filters, the
+cascode divider's change, CPT 19 x 19 um and the inductor's MOS filter
+capacitors) and were not rerun whole. In those runs the trim bench also
+swept all 64 codes; that sweep is now the sweep bench (benches/sweep.sp):
+nominal at every corner in CI, over the 30 samples at tt by `make
+sweep-mismatch`. What has moved since, from the clean-clone `.ci/run` of
+9588add (R1 of doc/datasheet.md, extracted core) and `make sweep-mismatch`
+on the same tree:
+
+- tt: code 0 / 32 / 63 at 614.0 / 978.7 / 1269.1 MHz, trimmed code 26;
+  ss_hot: code 0 / 63 at 499.9 / 1016.5 MHz, trimmed code 48; ss_cold
+  508.1 / 1082.1 MHz, code 42; ff_hot 735.0 / 1411.5 MHz, code 13;
+  ff_cold 759.0 / 1571.5 MHz, code 10.
+- Spread before trim (code 32, 30 samples at tt): 4.03 % sigma/mean
+  (2.64 % in the runs below, 3.67 % with the two-segment R_S).
+- Code steps over the 30 samples: every step positive, 0.62 to 2.17 %; a
+  step differs from the mean of its two neighbours by up to 42 % (sample 5,
+  code 31).
+- 3 sigma (12.1 % with the spread above): a slow part at ss_hot needs
+  1025.6 MHz on the nominal curve, above code 63, and ends 2.3 % low (the
+  1.5 % window holds to about 2.8 sigma); a fast part at ff_cold needs
+  804.4 MHz, code 3.0, so 3 codes to spare. The spare codes at 3 sigma in
+  section 3 below (4 at the top, 3 at the bottom) no longer hold at the top
+  (signoff/pending, trim_range_3sigma).
+
 ## How the figures were made
 
 Every figure comes from the trim bench (benches/trim.sp), which runs the
