@@ -166,4 +166,4 @@ T {RTAU ~0.18 kohm X to the M2 gate: with the M2 gate capacitance a small fixed 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 160 0 0 {name=CPT model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 130 2 0 {name=l1004 sig_type=std_logic lab=xg}
 C {devices/lab_pin.sym} 2200 190 2 0 {name=l1005 sig_type=std_logic lab=x}
-T {CPT 19x19 (~0.75 pF) across RTAU: the lag, about w RTAU C_g / (1 + (w RTAU CPT)^2), falls off above 1/(2 pi RTAU CPT) ~1.2 GHz, so code 63 (1.3-1.7 GHz) keeps more of its loss than the trimmed codes (R3-13); 14x14 left a 12.5 ns decay at ff_cold, code 63 (R4-5), 19x19 7.9 ns} 2360 140 0 0 0.2 0.2 {}
+T {CPT 19x19 (~0.75 pF) across RTAU: the lag, about w RTAU C_g / (1 + (w RTAU CPT)^2), falls off above 1/(2 pi RTAU CPT) ~1.2 GHz, so code 63 (1.3-1.7 GHz) keeps more of its loss than the trimmed codes (R3-13); 14x14 left a 12.5 ns decay at ff_cold, code 63 (R4-5), 19x19 7.9 ns (8.6 ns with the MOS filter capacitors)} 2360 140 0 0 0.2 0.2 {}
