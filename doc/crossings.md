@@ -1,5 +1,10 @@
 # Crossings outside the locked corners
 
+Every figure on this page comes from runs on the second circuit, the
+circuit of commit c852dcf, which added this page. The present circuit has
+not been run at these crossings; its figures at the locked corners are in
+doc/datasheet.md.
+
 The locked corner list (signoff/sontank.limits.toml) pairs slow transistors
 with the low supply and high R and C, and fast transistors with the high
 supply and low R and C. This page holds the crossings it leaves out, run
@@ -94,11 +99,11 @@ x_headroom in signoff/sontank.toml): start-up >= 5 uA, resonance after trim
 | ai | ff_hot, vdd 1.71 | ff, low, 1.71 V, 85 C | headroom_mv_c63 185.7 (c0 302.7, trimmed code 15 271.5) | >= 50 mV | met |
 | ai | ss_hot, vdd 1.89 | ss, high, 1.89 V, 85 C | headroom_mv_c63 244.2 (c0 327.6, trimmed code 42 273.9) | >= 50 mV | met |
 
-Every row above is met. The noise and step benches run the same trim
-procedure and chose the same code as the trim bench at each corner; ai's own
-procedure chose the same codes (its ss_cold resonance at code 41 reads
-912.56 MHz against trim's 912.59 MHz; the cause of that 0.03 MHz was not
-looked into).
+Every row above was met by the second circuit. The noise and step benches
+run the same trim procedure and chose the same code as the trim bench at
+each corner; ai's own procedure chose the same codes (its ss_cold
+resonance at code 41 reads 912.56 MHz against trim's 912.59 MHz; the
+cause of that 0.03 MHz was not looked into).
 
 **The trim range at ss_hot, 1.89 V.** The trim bench also prints f_lo_mhz
 and f_hi_mhz, judged by trim_range_low (<= 750 MHz) and trim_range_high
