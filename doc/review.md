@@ -59,5 +59,5 @@ and trim DAC extracted from their layouts (2026-12-24); "signoff run" is
 | R5-6 Off current at the hot fast corner | enable bench at every corner by `signoff sim` (off_current's row, and so the sign-off's run, stays at tt) | 0.016 / 0.032 / 0.008 / 0.88 / 0.013 uA at tt / ss_hot / ss_cold / ff_hot / ff_cold, in the datasheet; the decoupling cut left ff_hot where it was (0.88 uA): its leakage is not the decoupling's | enable, every corner, extracted core, 9588add |
 | R5-7 Magic's MIM count small | make mim-count | agrees: +0.037 % (R4-7); the error budget's extraction line split | make mim-count on 9588add |
 | R5-8 Level detune and compression are M2's weak inversion | level bench | unchanged in this step (the gain steps' P1dB lever, next step): -1.28 % and P1dB -69.1 dBm at tt | level, tt, extracted core, clean-clone .ci/run of 9588add |
-| Crossings page's figures | doc/crossings.md, its opening | written: they are the second circuit's (commit c852dcf); the present circuit has not been run at the crossings | reading |
+| Crossings page's figures | doc/crossings.md, its opening | written: the opening names the circuit and commit its runs were made on | reading |
 
